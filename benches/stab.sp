@@ -1,0 +1,75 @@
+soutia stab: loop phase margin by a Tian probe between OUT and FB
+.include circuits/soutia_core.spice
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vbench vbench 0 1.2
+vref_src vref_s 0 0.45
+rref vref_s vref 100
+cref vref 0 10p
+
+* BIAS CURRENT
+iref vbench nref 10u
+xmr1 nref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
+xmr2 ibias nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
+
+* CONTROLS
+xinv_bias bias_en 0 vdd 0 sg13g2_inv_1
+xinv_clamp clamp_en vdd vdd 0 sg13g2_inv_1
+
+* PHOTODIODE
+cpd iin 0 2p
+ipd iin 0 dc 0
+
+* ADC SAMPLING LOAD
+rsw out vadc 500
+cadc vadc 0 1p
+
+* TOP-LEVEL WIRE LOADS
+* as in soutia_afe, which ties OUT and FB and so can't hold the probe
+cw_bp bp 0 40f
+cw_out out 0 50f
+cw_iin iin 0 50f
+
+* TIAN PROBE
+* voltage injection sets FB - OUT, current injection goes into OUT
+vprobe fb out dc 0 ac 1
+iprobe 0 out dc 0 ac 0
+
+xcore vdd 0 iin vref out fb bp clamp_en sleep soutia_core
+xbias vdd 0 ibias bp bias_en sleep soutia_bias
+
+.control
+op
+
+* OPERATING POINT CHECK
+let vsup = v(vdd)
+let i_out_stage = -i(vdd) + i(vbench)
+let clamp_off = v(clamp_en) lt 0.1 * vsup
+let bias_on = v(bias_en) gt 0.9 * vsup
+let stage_ok = abs(i_out_stage / 71u - 1) lt 0.25
+print v(out) i_out_stage
+if clamp_off and bias_on and stage_ok
+  ac dec 50 1k 1g
+  let v_out_v = v(out)
+  let v_fb_v = v(fb)
+  alter vprobe ac = 0
+  alter iprobe ac = 1
+  ac dec 50 1k 1g
+  let tv = -ac1.v_out_v / ac1.v_fb_v
+  let i_fb = -i(vprobe)
+  let ti = (1 - i_fb) / i_fb
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_deg = cph(loop) * 180 / pi
+  meas ac loop_dc_db find loop_db at=1k
+  meas ac fc when loop_db=0 fall=1
+  meas ac phase_fc find loop_deg at=fc
+  let pm_deg = 180 + phase_fc
+  let fc_mhz = fc / 1e6
+  print loop_dc_db fc_mhz pm_deg
+else
+  echo operating point wrong: clamp_off $&clamp_off bias_on $&bias_on stage_ok $&stage_ok
+end
+.endc
+.end

@@ -1,0 +1,75 @@
+soutia supply: active and power-down current of the whole macro, CLK running throughout
+.include circuits/soutia_core.spice
+.include circuits/soutia_afe.spice
+.include circuits/soutia.spice
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vbench vbench 0 1.2
+vref_src vref_s 0 0.45
+rref vref_s vref 100
+cref vref 0 10p
+
+* BIAS CURRENT
+iref vbench nref 10u
+xmr1 nref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
+xmr2 ibias nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
+
+* CLOCK AND POWER-DOWN
+* CLK rises at 10 ns + k 125 ns, PD falls at 0.5 us and rises again at 3.6 us
+vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)
+rclk clk_s clk 1k
+vpd pd_s 0 pulse({vdd} 0 0.5u 1n 1n 3.1u 40u)
+rpd pd_s pd 1k
+
+* PHOTODIODE
+* dark, so that any current into VREF in sleep is the macro's own
+cpd iin 0 2p
+ipd iin 0 dc 0
+
+* ADC SAMPLING LOAD
+rsw vout vadc 500
+cadc vadc 0 1p
+
+* READY LOAD
+cready ready 0 5f
+
+xdut vdd 0 iin vref vout ibias pd clk ready soutia
+
+* SEQUENCER ALONE
+* a second copy on its own supply gives the sequencer's share
+vdd_seq vdd_seq 0 {vdd}
+xseq vdd_seq 0 pd clk bias_seq clamp_seq ready_seq soutia_seq
+cseq_bias bias_seq 0 20f
+cseq_clamp clamp_seq 0 20f
+cseq_ready ready_seq 0 5f
+
+.control
+tran 5n 5.6u
+let vhalf = v(vdd)[0] / 2
+meas tran t_ready when v(ready)=vhalf rise=1
+meas tran t_sleep when v(pd)=vhalf rise=1
+
+* ACTIVE
+* eight whole clock periods after READY
+meas tran idd_active avg i(vdd) from=2.51u to=3.51u
+meas tran idd_active_seq avg i(vdd_seq) from=2.51u to=3.51u
+let idd_active_ua = -idd_active * 1e6
+let idd_active_seq_ua = -idd_active_seq * 1e6
+
+* POWER-DOWN
+* entered from the awake state, eight whole clock periods from 0.9 us after PD rises
+meas tran idd_pd avg i(vdd) from=4.51u to=5.51u
+meas tran idd_pd_seq avg i(vdd_seq) from=4.51u to=5.51u
+meas tran iref_pd avg i(vref_src) from=4.51u to=5.51u
+let idd_pd_ua = -idd_pd * 1e6
+let idd_pd_seq_ua = -idd_pd_seq * 1e6
+let iref_pd_ua = abs(iref_pd) * 1e6
+
+if (t_ready lt 3.51u) and (t_sleep gt 3.51u) and (t_sleep lt 4.51u)
+  print idd_active_ua idd_active_seq_ua idd_pd_ua idd_pd_seq_ua iref_pd_ua
+else
+  echo sequence wrong: READY at $&t_ready, sleep at $&t_sleep
+end
+.endc
+.end

@@ -1,0 +1,69 @@
+soutia wake: whole macro with its sequencer, 2 uA before wake, then 4 uA
+.include circuits/soutia_core.spice
+.include circuits/soutia_afe.spice
+.include circuits/soutia.spice
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vbench vbench 0 1.2
+vref_src vref_s 0 0.45
+rref vref_s vref 100
+cref vref 0 10p
+
+* BIAS CURRENT
+iref vbench nref 10u
+xmr1 nref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
+xmr2 ibias nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
+
+* CLOCK AND POWER-DOWN
+* CLK rises at 10 ns + k 125 ns, PD falls at 0.5 us, so edge 4 is at 0.885 us and edge 16 at 2.385 us
+vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)
+rclk clk_s clk 1k
+vpd pd_s 0 pulse({vdd} 0 0.5u 1n 1n 20u 40u)
+rpd pd_s pd 1k
+
+* PHOTODIODE
+* 2 uA from the start, 4 uA from 4 us
+cpd iin 0 2p
+ipd iin 0 pwl(0 2u 4u 2u 4.01u 4u)
+
+* ADC SAMPLING LOAD
+rsw vout vadc 500
+cadc vadc 0 1p
+
+* READY LOAD
+cready ready 0 5f
+
+xdut vdd 0 iin vref vout ibias pd clk ready soutia
+
+.control
+tran 5n 6u
+let vhalf = v(vdd)[0] / 2
+
+* EVENTS
+meas tran t_pd_fall when v(pd)=vhalf fall=1
+meas tran t_clamp_open when v(xdut.clamp_en)=vhalf fall=1
+meas tran t_ready when v(ready)=vhalf rise=1
+let clamp_after_ns = (t_clamp_open - t_pd_fall) * 1e9
+let ready_after_ns = (t_ready - t_pd_fall) * 1e9
+
+* SETTLING AT READY
+meas tran vout_ready find v(vout) at=t_ready
+meas tran vref_ready find v(vref) at=t_ready
+meas tran vout_2ua find v(vout) at=3.99u
+meas tran vref_2ua find v(vref) at=3.99u
+let out_2ua_mv = (vout_2ua - vref_2ua) * 1000
+let settle_err_pct = abs(vout_ready - vout_2ua) / (vout_2ua - vref_2ua) * 100
+
+* CLAMPED CYCLES
+* current that the macro pushes into VREF while the amplifier wakes as a follower
+meas tran iref_peak max i(vref_src) from=t_pd_fall to=t_clamp_open
+meas tran iref_low min i(vref_src) from=t_pd_fall to=t_clamp_open
+let iref_peak_ua = max(abs(iref_peak), abs(iref_low)) * 1e6
+
+* 4 UA
+meas tran out_4ua_v find v(vout) at=5.99u
+
+print clamp_after_ns ready_after_ns out_2ua_mv settle_err_pct iref_peak_ua out_4ua_v
+.endc
+.end

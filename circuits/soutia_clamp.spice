@@ -1,0 +1,18 @@
+* soutia_clamp
+.subckt soutia_clamp VDD VSS OUT IIN VREF clamp_en
+
+* GATE DRIVE
+xmi_n clamp_enb clamp_en VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmi_p clamp_enb clamp_en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* OUT TO VREF
+* NMOS carries the clamp at 0.45 V, where the PMOS has only 0.45 V of drive
+xmr_n OUT clamp_en VREF VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xmr_p OUT clamp_enb VREF VDD sg13_lv_pmos w=4u l=0.13u ng=2
+
+* OUT TO IIN
+* closes the amplifier as a follower of VREF while clamped
+xmf_n OUT clamp_en IIN VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xmf_p OUT clamp_enb IIN VDD sg13_lv_pmos w=4u l=0.13u ng=2
+
+.ends soutia_clamp

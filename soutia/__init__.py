@@ -1,0 +1,1 @@
+"""Sizing, device tables and measurements for the Soutia TIA."""

@@ -1,0 +1,5 @@
+* unknown_element
+.subckt small_amp VDD VSS INP OUT
+xm1 OUT INP VSS VSS sg13_lv_nmos w=1u l=1u ng=1
+d1 OUT VDD dmodel
+.ends small_amp
