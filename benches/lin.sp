@@ -10,10 +10,11 @@ cref vref 0 10p
 
 * BIAS CURRENT
 * bench mirror draws 10 uA out of IBIAS
+* L of 8 um keeps it within 5% as IBIAS moves 0.3 V above the diode
 vbench vbench 0 1.2
 iref vbench nref 10u
-xmr1 nref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
-xmr2 ibias nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
+xmr1 nref nref 0 0 sg13_lv_nmos w=8u l=8u ng=1
+xmr2 ibias nref 0 0 sg13_lv_nmos w=8u l=8u ng=1
 
 * CONTROLS
 * held by kit inverters: bias on, clamp off
@@ -39,7 +40,7 @@ let vsup = v(vdd)
 let i_out_stage = -i(vdd) + i(vbench)
 let clamp_off = v(clamp_en) lt 0.1 * vsup
 let bias_on = v(bias_en) gt 0.9 * vsup
-let stage_ok = abs(i_out_stage / 71u - 1) lt 0.25
+let stage_ok = abs(i_out_stage / 68u - 1) lt 0.25
 print v(vout) i_out_stage
 if clamp_off and bias_on and stage_ok
   dc ipd 0 4u 0.1u

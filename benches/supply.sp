@@ -12,8 +12,8 @@ cref vref 0 10p
 
 * BIAS CURRENT
 iref vbench nref 10u
-xmr1 nref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
-xmr2 ibias nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
+xmr1 nref nref 0 0 sg13_lv_nmos w=8u l=8u ng=1
+xmr2 ibias nref 0 0 sg13_lv_nmos w=8u l=8u ng=1
 
 * CLOCK AND POWER-DOWN
 * CLK rises at 10 ns + k 125 ns, PD falls at 0.5 us and rises again at 3.6 us

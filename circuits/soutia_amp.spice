@@ -16,14 +16,14 @@ xm3 n1 n1 VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1
 xm4 n2 n1 VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1
 
 * TAIL
-* 4 units of the bias PMOS against 5 in MB, 8 uA and more with DIBL
+* 4 units of the bias PMOS against 5 in MB, 8 uA
 xm5 tail BP VDD VDD sg13_lv_pmos w=32u l=1u ng=4
 
 * SECOND STAGE
-* 13 units of M4, the ratio of the M7 and M4 currents, for zero systematic offset
-xm6 OUT n2 VSS VSS sg13_lv_nmos w=32.5u l=1u ng=13
-* 25 units of the bias PMOS give 60 uA, as DIBL adds 20% at VSD of 0.75 V
-xm7 OUT BP VDD VDD sg13_lv_pmos w=200u l=1u ng=25
+* 15 units of M4, the ratio of the M7 and M4 currents, for zero systematic offset
+xm6 OUT n2 VSS VSS sg13_lv_nmos w=37.5u l=1u ng=15
+* 30 units of the bias PMOS give 60 uA
+xm7 OUT BP VDD VDD sg13_lv_pmos w=240u l=1u ng=30
 
 * COMPENSATION
 * 1.4 pF, above 0.22 of the in-loop load, GB near 10 MHz

@@ -1,0 +1,31 @@
+SHELL   := /bin/bash
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all typ size check test
+
+all: rtl
+
+include rtl/Makefile.inc
+
+# WHOLE MACRO AT TYPICAL
+typ: rtl
+	$(SIGNOFF) sim signoff/soutia.toml wake --corner typ
+
+# SIZING PROCEDURE
+size:
+	$(PYTHON) -m soutia.size
+
+# MEASUREMENT TESTS
+test:
+	$(PYTHON) -m pytest -q tests
+
+# EVERYTHING FROM SOURCE, THEN SIGN-OFF
+check: rtl rtl-sim rtl-gate-sim rtl-cells test
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; mkdir -p build; \
+	    $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	    status=$${PIPESTATUS[0]}; \
+	    test $$status -eq 0 || exit $$status; \
+	done

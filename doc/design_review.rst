@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading the specification and the
+plan and working concrete cases through them by hand. A second reading of the plan
+added two cases (R2-1 and R2-2). The table keeps each finding with its failing case,
+its severity, what we changed and the test or run that covers it. Where a case was
+simulated here, the run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - A small-signal bench on the whole macro linearises the sequencer at an
+       undefined state. A clamped amplifier still lands inside the rows.
+     - serious
+     - Only wake and supply run the sequencer. The small-signal benches simulate
+       soutia_afe (stab: soutia_core with soutia_bias) with bias_en and clamp_en held
+       by kit inverters, and print no figure unless the clamp is off, the bias is on
+       and the output stage draws within 25% of 68 uA.
+     - The operating-point guard in ac, noise, offset, lin and stab. pytest
+       ``tests/test_benches.py`` holds the clamp on, then the bias off, and the ac
+       bench must print no figure.
+   * - DR-2
+     - With CLK running in power-down, eight flops in reset burn their clock energy,
+       about 2 uA at fast_hot against the 2 uA limit.
+     - serious
+     - sg13g2_lgcp_1 is instantiated in the RTL and stops the clock before every flop
+       while PD is high.
+     - supply.idd_pd_ua at fast_hot with CLK running, with the sequencer's share
+       printed (idd_pd_seq_ua). ``make rtl-sim`` counts flop clock edges in sleep and
+       checks edges 4 and 16.
+   * - DR-3
+     - p2 = 2.2 fc, the textbook rule, leaves about 48 deg once the feedback
+       network's phase is counted.
+     - serious
+     - make size computes the margin from A(s) beta(s) with the mirror pair, the
+       right-half-plane zero and p2 with Cgs6 in C1. The hand rule is p2 of at least
+       4 fc.
+     - pytest case with p2 = 2.2 fc, which must give less than 50 deg. stab.pm_deg at
+       every corner, printed beside the hand figure by make size.
+   * - DR-4
+     - A clamp to VREF alone lets the waking amplifier push its 60 uA into VREF for
+       four cycles and saturates the first stage.
+     - serious
+     - One clamp_en ties OUT to VREF and to IIN, so the waking amplifier is a
+       follower of VREF and IIN is at VREF when the clamp opens.
+     - wake.iref_peak_ua and the settling row. See the wake kick in the failure notes.
+   * - DR-5
+     - A short-channel input pair at slow_cold leaves the tail 0.11 V, and 4 uA
+       takes VOUT to 0.89 V with rppd 11% high.
+     - serious
+     - Input pair with L of 1 um in weak inversion. M7 sized for a saturation
+       voltage of at most 0.12 V.
+     - make size's VSD5 and VSD7 lines at slow_cold with 4 uA. The function and
+       nonlinearity rows at 1.08 V.
+   * - DR-6
+     - The mirror pole caps M3 and M4 near 5 um2, so the mirror adds about 1.7 mV of
+       offset sigma.
+     - minor
+     - Budget corrected. make size uses the kit's mismatch coefficients.
+     - The offset row, 30 samples at slow_cold and slow_hot.
+   * - DR-7
+     - Rf noise peaks at fast_hot and the pair's flicker noise is about 0.35 nA.
+     - minor
+     - Budget corrected to about 0.75 nA.
+     - The noise row at every corner. rppd noise was checked in a standalone .noise
+       run (40.4 uV over 1 MHz for 100 kOhm, 4kTR).
+   * - DR-8
+     - gm6/CL without Cgs6 puts p2 near 80 MHz instead of 45 MHz.
+     - minor
+     - Full p2 formula in make size.
+     - DR-3's pytest case and the stability row.
+   * - DR-9
+     - PD is the only reset, so a power-up with PD low leaves READY and clamp_en
+       arbitrary.
+     - minor
+     - PD must be high while VDD comes up, written in the port table.
+     - The Icarus reset test (rtl.reset_unknowns), not built yet and listed pending.
+   * - DR-10
+     - A mismatch sample of the whole wake bench costs about 2 minutes, 120 CPU
+       minutes for the offset row.
+     - minor
+     - An offset sample is an operating point of soutia_afe.
+     - The CI time printed at the end of .ci/run.
+   * - R2-1
+     - In power-down nothing pulls M6's gate down. Cc and Cgs6 hold it, and M6 sinks
+       tens of uA from VREF through the clamp, a current that idd_pd_ua does not count.
+     - serious
+     - NMOS pull-down on M6's gate, driven by a sleep line that soutia_bias makes
+       from bias_en and passes through soutia_core. Without it the supply bench
+       measured 33.9 uA from VREF at typ, with VDD current unchanged.
+     - The project's row powerdown_vref_current (supply.iref_pd_ua, at most 1 uA), with
+       sleep entered from the awake state and no photocurrent.
+   * - R2-2
+     - The Monte Carlo yield at 1.08 V would come from the linear model, which has no
+       headroom, slewing, clamp, bias wake-up or mismatch, so a die whose M5 leaves
+       saturation still counts as good.
+     - serious
+     - make mc VDD=1.08 is to run the transistor wake bench with mismatch at the
+       slow corners and count the dies that meet the settling, offset and bandwidth
+       rows. The datasheet publishes that yield.
+     - Not built yet. make mc stands in the pending list with this rule.

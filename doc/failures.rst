@@ -1,0 +1,71 @@
+Design failures
+===============
+
+Each failure met while building the first cut, with its cause and the fix that
+stands now.
+
+M6 conducting in power-down
+---------------------------
+
+In power-down BP goes to VDD, so M5 and M7 turn off, but nothing discharged M6's
+gate. Cc and Cgs6 held it, and M6 sank current from VREF through the clamp. The
+supply bench, entering sleep from the awake state with no photocurrent, measured
+33.9 uA from VREF at typ while the VDD current stayed at 0.12 uA.
+
+Fix: an NMOS pull-down on the first-stage output (xm8 in soutia_amp) driven by a sleep
+line, the complement of bias_en made in soutia_bias and carried by soutia_core. The
+same run then measured 0.01 uA from VREF. The project's row powerdown_vref_current
+holds it.
+
+Current kick into VREF at wake
+------------------------------
+
+The pull-down above holds M6's gate at VSS until wake. At wake M7 turns on within a
+few ns, while the tail must first charge the first-stage output through Cc before M6
+conducts. For about 150 ns M7's current goes through the clamp into VREF. The wake
+bench prints it as iref_peak_ua (64.7 uA at typ in the sign-off run, about 8 pC).
+The kick ends more than 200 ns before the clamp opens, and the settling row is met at
+every corner. We keep it and state it in the VREF port description, since a
+reference with a high output resistance would move with it.
+
+Bench mirror 20% high
+---------------------
+
+The bench NMOS mirror first had L of 1 um. With IBIAS about 0.3 V above the diode,
+DIBL made it deliver about 11.6 uA instead of 10 uA, and the output stage had been
+sized to 60 uA against that wrong reference. With an exact 10 uA, M7 carried only
+51 uA. The bench mirror now has L of 8 um (10.4 uA at 0.7 V), and M7 and M6 went back
+to the planned 30 and 15 units.
+
+Timestep too small at clock edges
+---------------------------------
+
+The wake and supply benches stopped with "Timestep too small", always 0.3 to 0.4 ns
+into a rising CLK edge, with CLK between 0.3 and 0.4 V, at any corner. The node named
+was the first free node of the deck (VREF, or the bench mirror's diode when VREF was
+tied to its source), so the whole Newton step failed rather than one node. Which
+corner and edge failed moved with every change of step control. Over the eight wake
+and supply runs, abstol=1e-11, rshunt=1e12, cshunt, vntol, KLU, trapezoidal
+integration and reltol=1e-3 each left one to three runs failing, and 2 fF on every
+net inside the sequencer left three. The clock gate alone, driven the same way,
+ran 160 edges without a failure.
+
+The CLK pin net had only the clock gate's input, a few fF, behind the bench's
+1 kOhm. The macro now carries estimated wire loads from its PD, CLK and READY pins to
+the sequencer (20 fF, 20 fF and 10 fF in soutia), and all eight runs passed with
+method=gear and reltol=1e-4 alone.
+
+Comparisons in ngspice control blocks
+-------------------------------------
+
+Inside .control, ``<`` and ``>`` are output redirections. An early operating-point
+guard written with them created files instead of comparing, and the figure was
+printed anyway. The benches use ``lt``, ``gt`` and ``and``.
+
+DC gain below the plan
+----------------------
+
+The plan budgets more than 60 dB of open-loop gain so that the transimpedance error
+stays below 0.1%. The first cut has 57 dB at typ and 56 dB at slow_hot (make size),
+an error of 0.14% to 0.16%. The transimpedance row allows 98 to 102 dBOhm, so we keep
+the L of 1 um that holds the mirror pole and Cgs6 and note the miss here.
