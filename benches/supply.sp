@@ -16,10 +16,10 @@ xmr1 nref nref 0 0 sg13_lv_nmos w=8u l=8u ng=1
 xmr2 ibias nref 0 0 sg13_lv_nmos w=8u l=8u ng=1
 
 * CLOCK AND POWER-DOWN
-* CLK rises at 10 ns + k 125 ns, PD falls at 0.5 us and rises again at 3.6 us
+* CLK rises at 10 ns + k 125 ns, PD falls at 0.3 us and rises again at 2.85 us
 vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)
 rclk clk_s clk 1k
-vpd pd_s 0 pulse({vdd} 0 0.5u 1n 1n 3.1u 40u)
+vpd pd_s 0 pulse({vdd} 0 0.3u 1n 1n 2.55u 40u)
 rpd pd_s pd 1k
 
 * PHOTODIODE
@@ -45,28 +45,28 @@ cseq_clamp clamp_seq 0 20f
 cseq_ready ready_seq 0 5f
 
 .control
-tran 5n 5.6u
+tran 5n 3.85u
 let vhalf = v(vdd)[0] / 2
 meas tran t_ready when v(ready)=vhalf rise=1
 meas tran t_sleep when v(pd)=vhalf rise=1
 
 * ACTIVE
-* eight whole clock periods after READY
-meas tran idd_active avg i(vdd) from=2.51u to=3.51u
-meas tran idd_active_seq avg i(vdd_seq) from=2.51u to=3.51u
+* four whole clock periods after READY
+meas tran idd_active avg i(vdd) from=2.3u to=2.8u
+meas tran idd_active_seq avg i(vdd_seq) from=2.3u to=2.8u
 let idd_active_ua = -idd_active * 1e6
 let idd_active_seq_ua = -idd_active_seq * 1e6
 
 * POWER-DOWN
-* entered from the awake state, eight whole clock periods from 0.9 us after PD rises
-meas tran idd_pd avg i(vdd) from=4.51u to=5.51u
-meas tran idd_pd_seq avg i(vdd_seq) from=4.51u to=5.51u
-meas tran iref_pd avg i(vref_src) from=4.51u to=5.51u
+* entered from the awake state, four whole clock periods from 0.45 us after PD rises
+meas tran idd_pd avg i(vdd) from=3.3u to=3.8u
+meas tran idd_pd_seq avg i(vdd_seq) from=3.3u to=3.8u
+meas tran iref_pd avg i(vref_src) from=3.3u to=3.8u
 let idd_pd_ua = -idd_pd * 1e6
 let idd_pd_seq_ua = -idd_pd_seq * 1e6
 let iref_pd_ua = abs(iref_pd) * 1e6
 
-if (t_ready lt 3.51u) and (t_sleep gt 3.51u) and (t_sleep lt 4.51u)
+if (t_ready lt 2.3u) and (t_sleep gt 2.8u) and (t_sleep lt 3.3u)
   print idd_active_ua idd_active_seq_ua idd_pd_ua idd_pd_seq_ua iref_pd_ua
 else
   echo sequence wrong: READY at $&t_ready, sleep at $&t_sleep

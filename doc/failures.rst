@@ -41,19 +41,25 @@ Timestep too small at clock edges
 ---------------------------------
 
 The wake and supply benches stopped with "Timestep too small", always 0.3 to 0.4 ns
-into a rising CLK edge, with CLK between 0.3 and 0.4 V, at any corner. The node named
-was the first free node of the deck (VREF, or the bench mirror's diode when VREF was
-tied to its source), so the whole Newton step failed rather than one node. Which
-corner and edge failed moved with every change of step control. Over the eight wake
-and supply runs, abstol=1e-11, rshunt=1e12, cshunt, vntol, KLU, trapezoidal
+into a rising CLK edge, with CLK between 0.3 and 0.4 V, at any corner. With
+``set ngdebug`` ngspice reports a NaN in the solution. The node that it names is the
+first free node of the deck (VREF, or the bench mirror's diode when VREF was tied to
+its source), so the NaN spreads through the whole solve and does not point at its
+source. We have not found the device that returns it. The clock gate alone, driven
+the same way, ran 160 edges without a failure.
+
+Which corner and edge failed moved with every change of step control. Over the eight
+wake and supply runs, abstol=1e-11, rshunt=1e12, cshunt, vntol, KLU, trapezoidal
 integration and reltol=1e-3 each left one to three runs failing, and 2 fF on every
-net inside the sequencer left three. The clock gate alone, driven the same way,
-ran 160 edges without a failure.
+net inside the sequencer left three.
 
 The CLK pin net had only the clock gate's input, a few fF, behind the bench's
 1 kOhm. The macro now carries estimated wire loads from its PD, CLK and READY pins to
-the sequencer (20 fF, 20 fF and 10 fF in soutia), and all eight runs passed with
-method=gear and reltol=1e-4 alone.
+the sequencer (20 fF, 20 fF and 10 fF in soutia). With these, all eight runs of the
+sign-off passed with method=gear and reltol=1e-4 alone. This is not a fix at the
+cause. The supply bench at typ still failed with a maximum step of 10 ns or 20 ns
+instead of 5 ns, so the benches keep 5 ns and any change to them must be run at all
+four corners.
 
 Comparisons in ngspice control blocks
 -------------------------------------
@@ -69,3 +75,13 @@ The plan budgets more than 60 dB of open-loop gain so that the transimpedance er
 stays below 0.1%. The first cut has 57 dB at typ and 56 dB at slow_hot (make size),
 an error of 0.14% to 0.16%. The transimpedance row allows 98 to 102 dBOhm, so we keep
 the L of 1 um that holds the mirror pole and Cgs6 and note the miss here.
+
+Sequencer sleep current above the plan
+--------------------------------------
+
+The plan budgets 0.2 uA for the sequencer in power-down. The supply bench measures
+0.50 uA at fast_hot (idd_pd_seq_ua in the sign-off run). A run of the same deck at
+fast_hot with CLK stopped after its 35th edge left 0.25 uA, so half is the leakage of the 28 cells at 85 C and 1.32 V and half
+is the clock gate's own latch toggling at 8 MHz. The power-down row is met at
+0.56 uA against 2 uA, so we keep the cells as synthesised.
+

@@ -50,7 +50,27 @@ the worst value over the corners that the row names. The corners are typ (tt,
 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot
 (ff, 1.32 V, 85 C).
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Range over the corners |
+|---|---|---|---|---|
+| transimpedance | 98 to 102 dBOhm | 99.05 dBOhm | fast_hot | 99.05 to 100.79 |
+| bandwidth | at least 1 MHz | 1.52 MHz | slow_hot | 1.52 to 2.30 |
+| noise, 1 kHz to 1 MHz | at most 1.0 nA rms | 0.78 nA | fast_hot | 0.57 to 0.78 |
+| settling at READY, 2 uA | at most 1% | 0.0010% | slow_cold | 0.0003 to 0.0010 |
+| offset, mean and 3 sigma of 30 samples | within 15 mV | 9.19 mV | slow_cold | -9.18 to 9.19 (slow_hot -8.91 to 8.78) |
+| active current | at most 120 uA | 85.3 uA | typ | |
+| power-down current | at most 2 uA | 0.56 uA | fast_hot | sequencer 0.50 uA |
+| phase margin | at least 50 deg | 63.1 deg | fast_hot | 63.1 to 70.6 |
+| output at 4 uA after wake | 0.83 to 0.87 V | 0.844 V | typ | |
+| output above VREF at 2 uA after wake | 158.9 to 251.7 mV | 179.1 mV | fast_hot | 179.1 to 219.1 |
+| VREF current in power-down (own row) | at most 1 uA | 0.28 uA | fast_hot | 0.003 to 0.28 |
+| nonlinearity at 1.08 V (stretch) | at most 1% | 0.0023% | slow_hot | |
+| phase margin, 30 samples at 1.08 V (stretch) | at least 50 deg | 62.3 deg | fast_hot | 62.3 to 70.8 |
+
+The model bandwidth, the sequencer's self-checking bench and reset test, and the
+OpenROAD flow rows are not built yet and stand in signoff/pending. The wake bench
+also prints the timing: the clamp opens 385.4 to 385.9 ns and READY rises 1885.4 to
+1885.9 ns after PD falls, and the current into VREF while clamped peaks at 39 to
+65 uA.
 
 ## Ports
 
@@ -92,7 +112,23 @@ with bias_en and clamp_en held by kit inverters, and print no figure unless the 
 is off and the bias on. wake and supply run the whole macro with the synthesised
 sequencer on the kit's cell transistors.
 
-BENCH_TIMES
+Run times of one run at typ on this machine, one ngspice thread, measured with
+`signoff sim signoff/soutia.toml BENCH --corner typ --samples 0` (wake and supply
+without the flag, as they have no mismatch rows):
+
+| Bench | Analysis | Wall time |
+|---|---|---|
+| ac | AC of soutia_afe | 1.8 s |
+| stab | Tian probe, two AC runs | 1.5 s |
+| noise | .noise of soutia_afe | 1.2 s |
+| offset | one operating point a mismatch sample | 1.2 s |
+| lin | DC sweep of 0 to 4 uA | 1.2 s |
+| wake | 6 us transient of the macro | 57 s |
+| supply | 3.85 us transient of the macro and a second sequencer | 112 s |
+
+The supply bench carries a second copy of the sequencer on its own supply to give
+the sequencer's share, and the logic dominates the device evaluation time, so it is
+the slowest bench although its transient is the shorter one.
 
 ## Sizing
 
