@@ -94,8 +94,9 @@ simulated here, the run is named.
        tens of uA from VREF through the clamp, a current that idd_pd_ua does not count.
      - serious
      - NMOS pull-down on M6's gate, driven by a sleep line that soutia_bias makes
-       from bias_en and passes through soutia_core. Without it the supply bench
-       measured 33.9 uA from VREF at typ, with VDD current unchanged.
+       from bias_en and passes through soutia_core. A run of the supply bench at
+       typ before the pull-down was added measured 33.9 uA from VREF, with the VDD
+       current unchanged.
      - The project's row powerdown_vref_current (supply.iref_pd_ua, at most 1 uA), with
        sleep entered from the awake state and no photocurrent.
    * - R2-2

@@ -23,7 +23,7 @@ Current kick into VREF at wake
 The pull-down above holds M6's gate at VSS until wake. At wake M7 turns on within a
 few ns, while the tail must first charge the first-stage output through Cc before M6
 conducts. For about 150 ns M7's current goes through the clamp into VREF. The wake
-bench prints it as iref_peak_ua (64.7 uA at typ in the sign-off run, about 8 pC).
+bench prints it as iref_peak_ua (64.7 uA at typ in the sign-off run).
 The kick ends more than 200 ns before the clamp opens, and the settling row is met at
 every corner. We keep it and state it in the VREF port description, since a
 reference with a high output resistance would move with it.
@@ -32,7 +32,7 @@ Bench mirror 20% high
 ---------------------
 
 The bench NMOS mirror first had L of 1 um. With IBIAS about 0.3 V above the diode,
-DIBL made it deliver about 11.6 uA instead of 10 uA, and the output stage had been
+DIBL made it deliver 11.6 uA instead of 10 uA (a DC sweep of the mirror at typ), and the output stage had been
 sized to 60 uA against that wrong reference. With an exact 10 uA, M7 carried only
 51 uA. The bench mirror now has L of 8 um (10.4 uA at 0.7 V), and M7 and M6 went back
 to the planned 30 and 15 units.

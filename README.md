@@ -44,8 +44,8 @@ corner of the specification, but nothing is drawn yet.
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/soutia.toml` of 2026-12-25 on
-the schematic (transistors with estimated wire loads, nothing extracted). Worst is
+Figures from the sign-off run `signoff run signoff/soutia.toml` that .ci/run made
+on a clean clone on 2026-12-25, on the schematic (transistors with estimated wire loads, nothing extracted). Worst is
 the worst value over the corners that the row names. The corners are typ (tt,
 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot
 (ff, 1.32 V, 85 C).
@@ -62,7 +62,7 @@ the worst value over the corners that the row names. The corners are typ (tt,
 | phase margin | at least 50 deg | 63.1 deg | fast_hot | 63.1 to 70.6 |
 | output at 4 uA after wake | 0.83 to 0.87 V | 0.844 V | typ | |
 | output above VREF at 2 uA after wake | 158.9 to 251.7 mV | 179.1 mV | fast_hot | 179.1 to 219.1 |
-| VREF current in power-down (own row) | at most 1 uA | 0.28 uA | fast_hot | 0.003 to 0.28 |
+| VREF current in power-down (own row) | at most 1 uA | 0.28 uA | fast_hot | 0.005 to 0.28 |
 | nonlinearity at 1.08 V (stretch) | at most 1% | 0.0023% | slow_hot | |
 | phase margin, 30 samples at 1.08 V (stretch) | at least 50 deg | 62.3 deg | fast_hot | 62.3 to 70.8 |
 
@@ -128,7 +128,8 @@ without the flag, as they have no mismatch rows):
 
 The supply bench carries a second copy of the sequencer on its own supply to give
 the sequencer's share, and the logic dominates the device evaluation time, so it is
-the slowest bench although its transient is the shorter one.
+the slowest bench although its transient is the shorter one. The whole of .ci/run,
+with the sign-off run on 8 cores, took 219 s.
 
 ## Sizing
 
