@@ -14,7 +14,7 @@ supply bench, entering sleep from the awake state with no photocurrent, measured
 
 Fix: an NMOS pull-down on the first-stage output (xm8 in soutia_amp) driven by a sleep
 line, the complement of bias_en made in soutia_bias and carried by soutia_core. The
-same run then measured 0.01 uA from VREF. The project's row powerdown_vref_current
+supply bench at typ then measured 0.01 uA from VREF (0.014 uA in the sign-off run). The project's row powerdown_vref_current
 holds it.
 
 Current kick into VREF at wake
@@ -28,7 +28,7 @@ The kick ends more than 200 ns before the clamp opens, and the settling row is m
 every corner. We keep it and state it in the VREF port description, since a
 reference with a high output resistance would move with it.
 
-Bench mirror 20% high
+Bench mirror 16% high
 ---------------------
 
 The bench NMOS mirror first had L of 1 um. With IBIAS about 0.3 V above the diode,

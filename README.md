@@ -129,7 +129,7 @@ without the flag, as they have no mismatch rows):
 The supply bench carries a second copy of the sequencer on its own supply to give
 the sequencer's share, and the logic dominates the device evaluation time, so it is
 the slowest bench although its transient is the shorter one. The whole of .ci/run,
-with the sign-off run on 8 cores, took 219 s.
+with the sign-off run on 8 cores, took 216 s and 219 s in two runs.
 
 ## Sizing
 
