@@ -2,32 +2,15 @@ soutia offset: output offset of soutia_afe with no photocurrent
 .include circuits/soutia_core.spice
 .include circuits/soutia_afe.spice
 
-* SUPPLIES
-vdd vdd 0 {vdd}
-vref_src vref_s 0 0.45
-rref vref_s vref 100
-cref vref 0 10p
-
-* BIAS CURRENT
-* bench mirror draws 10 uA out of IBIAS
-* L of 8 um keeps it within 5% as IBIAS moves 0.3 V above the diode
-vbench vbench 0 1.2
-iref vbench nref 10u
-xmr1 nref nref 0 0 sg13_lv_nmos w=8u l=8u ng=1
-xmr2 ibias nref 0 0 sg13_lv_nmos w=8u l=8u ng=1
+.include benches/fixture.sp
 
 * CONTROLS
 * held by kit inverters: bias on, clamp off
 xinv_bias bias_en 0 vdd 0 sg13g2_inv_1
 xinv_clamp clamp_en vdd vdd 0 sg13g2_inv_1
 
-* PHOTODIODE
-cpd iin 0 2p
+* PHOTOCURRENT
 ipd iin 0 dc 0 ac 1
-
-* ADC SAMPLING LOAD
-rsw vout vadc 500
-cadc vadc 0 1p
 
 xdut vdd 0 iin vref vout ibias bias_en clamp_en soutia_afe
 

@@ -1,42 +1,28 @@
 soutia stab: loop phase margin by a Tian probe between OUT and FB
 .include circuits/soutia_core.spice
 
-* SUPPLIES
-vdd vdd 0 {vdd}
-vbench vbench 0 1.2
-vref_src vref_s 0 0.45
-rref vref_s vref 100
-cref vref 0 10p
-
-* BIAS CURRENT
-iref vbench nref 10u
-xmr1 nref nref 0 0 sg13_lv_nmos w=8u l=8u ng=1
-xmr2 ibias nref 0 0 sg13_lv_nmos w=8u l=8u ng=1
+.include benches/fixture.sp
 
 * CONTROLS
 xinv_bias bias_en 0 vdd 0 sg13g2_inv_1
 xinv_clamp clamp_en vdd vdd 0 sg13g2_inv_1
 
-* PHOTODIODE
-cpd iin 0 2p
+* PHOTOCURRENT
 ipd iin 0 dc 0
 
-* ADC SAMPLING LOAD
-rsw out vadc 500
-cadc vadc 0 1p
-
 * TOP-LEVEL WIRE LOADS
-* as in soutia_afe, which ties OUT and FB and so can't hold the probe
+* the same as in soutia_afe, which ties OUT and FB and so can't hold the probe
 cw_bp bp 0 40f
-cw_out out 0 50f
+cw_vout vout 0 50f
 cw_iin iin 0 50f
+cw_vref vref 0 30f
 
 * TIAN PROBE
 * voltage injection sets FB - OUT, current injection goes into OUT
-vprobe fb out dc 0 ac 1
-iprobe 0 out dc 0 ac 0
+vprobe fb vout dc 0 ac 1
+iprobe 0 vout dc 0 ac 0
 
-xcore vdd 0 iin vref out fb bp clamp_en sleep soutia_core
+xcore vdd 0 iin vref vout fb bp clamp_en sleep soutia_core
 xbias vdd 0 ibias bp bias_en sleep soutia_bias
 
 .control
@@ -48,10 +34,10 @@ let i_out_stage = -i(vdd) + i(vbench)
 let clamp_off = v(clamp_en) lt 0.1 * vsup
 let bias_on = v(bias_en) gt 0.9 * vsup
 let stage_ok = abs(i_out_stage / 68u - 1) lt 0.25
-print v(out) i_out_stage
+print v(vout) i_out_stage
 if clamp_off and bias_on and stage_ok
   ac dec 50 1k 1g
-  let v_out_v = v(out)
+  let v_out_v = v(vout)
   let v_fb_v = v(fb)
   alter vprobe ac = 0
   alter iprobe ac = 1

@@ -3,17 +3,7 @@ soutia supply: active and power-down current of the whole macro, CLK running thr
 .include circuits/soutia_afe.spice
 .include circuits/soutia.spice
 
-* SUPPLIES
-vdd vdd 0 {vdd}
-vbench vbench 0 1.2
-vref_src vref_s 0 0.45
-rref vref_s vref 100
-cref vref 0 10p
-
-* BIAS CURRENT
-iref vbench nref 10u
-xmr1 nref nref 0 0 sg13_lv_nmos w=8u l=8u ng=1
-xmr2 ibias nref 0 0 sg13_lv_nmos w=8u l=8u ng=1
+.include benches/fixture.sp
 
 * CLOCK AND POWER-DOWN
 * CLK rises at 10 ns + k 125 ns, PD falls at 0.3 us and rises again at 2.85 us
@@ -22,14 +12,9 @@ rclk clk_s clk 1k
 vpd pd_s 0 pulse({vdd} 0 0.3u 1n 1n 2.55u 40u)
 rpd pd_s pd 1k
 
-* PHOTODIODE
+* PHOTOCURRENT
 * dark, so that any current into VREF in sleep is the macro's own
-cpd iin 0 2p
 ipd iin 0 dc 0
-
-* ADC SAMPLING LOAD
-rsw vout vadc 500
-cadc vadc 0 1p
 
 * READY LOAD
 cready ready 0 5f

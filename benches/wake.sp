@@ -3,33 +3,19 @@ soutia wake: whole macro with its sequencer, 2 uA before wake, then 4 uA
 .include circuits/soutia_afe.spice
 .include circuits/soutia.spice
 
-* SUPPLIES
-vdd vdd 0 {vdd}
-vbench vbench 0 1.2
-vref_src vref_s 0 0.45
-rref vref_s vref 100
-cref vref 0 10p
-
-* BIAS CURRENT
-iref vbench nref 10u
-xmr1 nref nref 0 0 sg13_lv_nmos w=8u l=8u ng=1
-xmr2 ibias nref 0 0 sg13_lv_nmos w=8u l=8u ng=1
+.include benches/fixture.sp
 
 * CLOCK AND POWER-DOWN
 * CLK rises at 10 ns + k 125 ns, PD falls at 0.5 us, so edge 4 is at 0.885 us and edge 16 at 2.385 us
+* PD rises again at 6 us to enter sleep with 4 uA flowing
 vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)
 rclk clk_s clk 1k
-vpd pd_s 0 pulse({vdd} 0 0.5u 1n 1n 20u 40u)
+vpd pd_s 0 pulse({vdd} 0 0.5u 1n 1n 5.5u 40u)
 rpd pd_s pd 1k
 
-* PHOTODIODE
+* PHOTOCURRENT
 * 2 uA from the start, 4 uA from 4 us
-cpd iin 0 2p
 ipd iin 0 pwl(0 2u 4u 2u 4.01u 4u)
-
-* ADC SAMPLING LOAD
-rsw vout vadc 500
-cadc vadc 0 1p
 
 * READY LOAD
 cready ready 0 5f
@@ -37,7 +23,7 @@ cready ready 0 5f
 xdut vdd 0 iin vref vout ibias pd clk ready soutia
 
 .control
-tran 5n 6u
+tran 5n 6.4u
 let vhalf = v(vdd)[0] / 2
 
 * EVENTS
@@ -64,6 +50,14 @@ let iref_peak_ua = max(abs(iref_peak), abs(iref_low)) * 1e6
 * 4 UA
 meas tran out_4ua_v find v(vout) at=5.99u
 
-print clamp_after_ns ready_after_ns out_2ua_mv settle_err_pct iref_peak_ua out_4ua_v
+* SLEEP ENTRY
+* charge that OUT and the ADC capacitor return into VREF, above the photocurrent
+* that VREF carries once asleep
+meas tran t_pd_rise when v(pd)=vhalf rise=1
+meas tran iref_asleep find i(vref_src) at=6.35u
+meas tran qref_total integ i(vref_src) from=t_pd_rise to=6.35u
+let qref_sleep_pc = (qref_total - iref_asleep * (6.35u - t_pd_rise)) * 1e12
+
+print clamp_after_ns ready_after_ns out_2ua_mv settle_err_pct iref_peak_ua out_4ua_v qref_sleep_pc
 .endc
 .end

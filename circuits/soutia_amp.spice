@@ -12,26 +12,23 @@ xm2b n2 INP tail tail sg13_lv_pmos w=12u l=1u ng=2
 
 * MIRROR LOAD
 * small area keeps the mirror pole above 10 GB
-xm3 n1 n1 VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1
-xm4 n2 n1 VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1
+* two fingers of 1.25 um each, the unit of M6, for the interdigitated layout
+xm3 n1 n1 VSS VSS sg13_lv_nmos w=2.5u l=1u ng=2
+xm4 n2 n1 VSS VSS sg13_lv_nmos w=2.5u l=1u ng=2
 
 * TAIL
 * 4 units of the bias PMOS against 5 in MB, 8 uA
 xm5 tail BP VDD VDD sg13_lv_pmos w=32u l=1u ng=4
 
 * SECOND STAGE
-* 15 units of M4, the ratio of the M7 and M4 currents, for zero systematic offset
-xm6 OUT n2 VSS VSS sg13_lv_nmos w=37.5u l=1u ng=15
+* 15 times M4, the ratio of the M7 and M4 currents, for zero systematic offset
+xm6 OUT n2 VSS VSS sg13_lv_nmos w=37.5u l=1u ng=30
 * 30 units of the bias PMOS give 60 uA
 xm7 OUT BP VDD VDD sg13_lv_pmos w=240u l=1u ng=30
 
 * COMPENSATION
 * 1.4 pF, above 0.22 of the in-loop load, GB near 10 MHz
 xcc n2 OUT cap_cmim w=30.5u l=30.5u
-
-* WIRE LOAD
-* estimate for the drawn core, removed once it is extracted
-cw_n2 n2 VSS 10f
 
 * SLEEP PULL-DOWN
 * holds M6 off in power-down, where Cc and Cgs6 would keep it conducting from VREF

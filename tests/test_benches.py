@@ -19,7 +19,7 @@ def ac_deck(replace=None):
     stdcells = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     if not stdcells.is_file():
         raise ngspice.SimulationError("the kit's standard-cell SPICE is missing")
-    body = re.sub(r"^\.include circuits/", f".include {REPOSITORY}/circuits/", body, flags=re.MULTILINE)
+    body = re.sub(r"^\.include (circuits|benches)/", rf".include {REPOSITORY}/\1/", body, flags=re.MULTILINE)
     body = body.replace(".control\n", ".control\n" + ngspice.control_start() + "\n", 1)
     if replace:
         old, new = replace

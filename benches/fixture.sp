@@ -1,0 +1,20 @@
+* SUPPLIES
+vdd vdd 0 {vdd}
+vbench vbench 0 1.2
+vref_src vref_s 0 0.45
+rref vref_s vref 100
+cref vref 0 10p
+
+* BIAS CURRENT
+* bench mirror draws 10 uA out of IBIAS
+* L of 8 um keeps it within 5% as IBIAS moves 0.3 V above the diode
+iref vbench nref 10u
+xmr1 nref nref 0 0 sg13_lv_nmos w=8u l=8u ng=1
+xmr2 ibias nref 0 0 sg13_lv_nmos w=8u l=8u ng=1
+
+* PHOTODIODE CAPACITANCE
+cpd iin 0 2p
+
+* ADC SAMPLING LOAD
+rsw vout vadc 500
+cadc vadc 0 1p
