@@ -8,9 +8,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: rtl
 
 include rtl/Makefile.inc
+include layout/Makefile.inc
+include char/Makefile.inc
 
 # WHOLE MACRO AT TYPICAL
-typ: rtl
+typ: rtl layout
 	$(SIGNOFF) sim signoff/soutia.toml wake --corner typ
 
 # SIZING PROCEDURE
@@ -22,10 +24,9 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # EVERYTHING FROM SOURCE, THEN SIGN-OFF
-check: rtl rtl-sim rtl-gate-sim rtl-cells test
-	@for config in $(CONFIGS); do \
+check: rtl rtl-sim rtl-gate-sim rtl-cells layout test
+	@failed=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; mkdir -p build; \
 	    $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	    status=$${PIPESTATUS[0]}; \
-	    test $$status -eq 0 || exit $$status; \
-	done
+	    test $${PIPESTATUS[0]} -eq 0 || failed=1; \
+	done; exit $$failed

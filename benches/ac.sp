@@ -1,5 +1,4 @@
 soutia ac: transimpedance and bandwidth of soutia_afe
-.include circuits/soutia_core.spice
 .include circuits/soutia_afe.spice
 
 .include benches/fixture.sp

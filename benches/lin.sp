@@ -1,5 +1,4 @@
 soutia lin: DC transfer of soutia_afe over 0 to 4 uA
-.include circuits/soutia_core.spice
 .include circuits/soutia_afe.spice
 
 .include benches/fixture.sp

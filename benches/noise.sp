@@ -1,5 +1,4 @@
 soutia noise: input-referred noise of soutia_afe over 1 kHz to 1 MHz
-.include circuits/soutia_core.spice
 .include circuits/soutia_afe.spice
 
 .include benches/fixture.sp

@@ -1,5 +1,4 @@
 soutia offset: output offset of soutia_afe with no photocurrent
-.include circuits/soutia_core.spice
 .include circuits/soutia_afe.spice
 
 .include benches/fixture.sp

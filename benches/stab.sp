@@ -1,5 +1,5 @@
 soutia stab: loop phase margin by a Tian probe between OUT and FB
-.include circuits/soutia_core.spice
+.include circuits/soutia_bias.spice
 
 .include benches/fixture.sp
 

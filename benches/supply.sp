@@ -1,5 +1,4 @@
 soutia supply: active and power-down current of the whole macro, CLK running throughout
-.include circuits/soutia_core.spice
 .include circuits/soutia_afe.spice
 .include circuits/soutia.spice
 

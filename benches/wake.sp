@@ -1,5 +1,4 @@
 soutia wake: whole macro with its sequencer, 2 uA before wake, then 4 uA
-.include circuits/soutia_core.spice
 .include circuits/soutia_afe.spice
 .include circuits/soutia.spice
 

@@ -20,13 +20,26 @@ holds it.
 Current kick into VREF at wake
 ------------------------------
 
-The pull-down above holds M6's gate at VSS until wake. At wake M7 turns on within a
-few ns, while the tail must first charge the first-stage output through Cc before M6
-conducts. For about 150 ns M7's current goes through the clamp into VREF. The wake
-bench prints it as iref_peak_ua (64.7 uA at typ in the sign-off run).
-The kick ends more than 200 ns before the clamp opens, and the settling row is met at
-every corner. We keep it and state it in the VREF port description, since a
-reference with a high output resistance would move with it.
+The first cut held M6's gate at VSS in sleep, and one clamp_en tied OUT to both VREF
+and IIN for the four clamped cycles. At wake M7 turned on within a few ns, while the
+tail first had to charge Cc and Cgs6 before M6 conducted. With OUT pinned to VREF,
+the difference between the M7 and M6 currents left through the clamp into VREF, for
+about 150 ns. The wake bench of the first cut's sign-off run printed iref_peak_ua
+of 39 uA at slow_cold to 65 uA at typ, about 10 pC a wake, and at slow_cold VOUT
+and IIN rose to 0.70 V and 0.63 V through the 3 to 4 kOhm of the clamp gates. A
+switch from M6's gate to the mirror diode would not have helped, since the joined
+node still starts from VSS and charges from the tail alone.
+
+Fix: the OUT-to-VREF gate now follows the sleep line, so it opens as soon as the
+bias is enabled. Only the OUT-to-IIN gate stays on for the four clamped cycles, and
+the amplifier wakes as a follower of VREF that supplies the photocurrent itself.
+VREF carries gate current only. OUT overshoots while M6 comes up (to 0.71 V at typ
+and 0.77 V at slow_cold in wake runs with waveforms saved, `signoff sim
+signoff/soutia.toml wake`) and is back at VREF with IIN about 200 ns before the
+clamp opens. On the schematic the same runs printed iref_peak_ua of 3.5 uA (typ),
+3.1 uA (slow_cold) and 4.2 uA (fast_hot), most of it the 2 uA photocurrent that
+VREF supplies until PD falls. The project's row wake_vref_current holds the peak at
+10 uA at every corner, and follower_stability holds the follower's margin.
 
 Bench mirror 16% high
 ---------------------
@@ -85,3 +98,32 @@ fast_hot with CLK stopped after its 35th edge left 0.25 uA, so half is the leaka
 is the clock gate's own latch toggling at 8 MHz. The power-down row is met at
 0.56 uA against 2 uA, so we keep the cells as synthesised.
 
+
+Layout of soutia_core
+---------------------
+
+The drawing script met these while the core was brought to zero DRC errors and an
+LVS match (`signoff run signoff/soutia_core.toml --only drc,lvs`):
+
+- M1.b. A via's Metal1 pad, 0.155 um either side of the wire, sat between gate pads
+  of 0.16 um on a bar of 0.15 um and left notches of 0.14 um. Bars and pads now
+  share one half-height of 0.16 um.
+- TM1.b. The FB tab on TopMetal1 left a notch 1.1 um below the corner of Cf's top
+  plate. The tab now leaves flush with the plate's edge.
+- TM1.a. The cmim PCell insets its top plate by 0.07 to 0.53 um, depending on where
+  its via grid falls. The script reads the plate's edge from the PCell instead of
+  computing it.
+- pSD.b. Separate PMOS PCells 0.6 um apart left a pSD gap of 0.24 um. They are now
+  0.8 um apart.
+- LU.a. A wider input pair was more than 20 um from its one-sided well tie. The
+  pair's well now has ties on both sides.
+- LVS, VSS shorted to IIN. In one arrangement Rf's IIN riser and the clamp's VSS
+  riser landed on the same track on Metal3. The clamp's substrate tie moved above
+  the switches.
+- LVS, extra devices. Mirror dummies with their gate on VSS and one side on n2 were
+  kept as devices. They now have gate, source and drain on n2, so LVS drops them as
+  shorted dummies. They stay in the extracted netlist and add their gate
+  capacitance to n2, beside Cc's 1.4 pF.
+- The PCells draw no gate contact, and Cnt.j forbids one over the active area, so
+  the script draws its own gate heads outside it. ntap1 also draws a buried N layer,
+  which sets the 4 um gap between the pair's well and the VDD well (NBL.d).

@@ -7,7 +7,7 @@ import pytest
 from soutia import ngspice
 
 REPOSITORY = Path(__file__).resolve().parent.parent
-BLOCKS = ["soutia_amp", "soutia_fb", "soutia_clamp", "soutia_bias"]
+BLOCKS = ["soutia_amp", "soutia_fb", "soutia_clamp", "soutia_core", "soutia_bias"]
 CLAMP_OFF = "xinv_clamp clamp_en vdd vdd 0 sg13g2_inv_1"
 BIAS_ON = "xinv_bias bias_en 0 vdd 0 sg13g2_inv_1"
 

@@ -64,7 +64,9 @@ def test_committed_circuit_reads():
     assert {device.kind for role, device in devices.items() if role in ("M3", "M4", "M6", "M8")} == {"nmos"}
     assert devices["M1"].instances == 2
     assert devices["M1"].width == devices["M2"].width
-    assert circuit.c_wire_n2 > 0 and circuit.c_wire_iin > 0 and circuit.c_wire_out > 0
+    # the core's own wiring now comes from its extraction, only the top level's estimates remain
+    assert circuit.c_wire_n2 == 0
+    assert circuit.c_wire_iin > 0 and circuit.c_wire_out > 0
     assert all(value > 0 for value in circuit.cc_size + circuit.rf_size + circuit.cf_size)
 
 
