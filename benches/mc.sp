@@ -6,7 +6,10 @@ soutia mc: one die's wake at 2 uA, offset with no photocurrent, then a 1 uA step
 
 * CLOCK AND POWER-DOWN
 * CLK rises at 10 ns + k 125 ns, PD falls at 0.5 us, so edge 16 is at 2.385 us
-vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)
+* CLK is made of two half-swing sources, as in the wake bench, so that each edge has a
+* time point at its middle
+vclk clk_s clk_mid pulse(0 {vdd/2} 10.5n 0.5n 0.5n 62n 125n)
+vclk_mid clk_mid 0 pulse(0 {vdd/2} 10n 0.5n 0.5n 62n 125n)
 rclk clk_s clk 1k
 vpd pd_s 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
 rpd pd_s pd 1k

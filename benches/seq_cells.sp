@@ -11,7 +11,12 @@ soutia_seq on the kit's cell transistors, tt, 1.2 V, 27 C
 vdd vdd 0 1.2
 vss vss 0 0
 vpd pd_source 0 pulse(1.2 0 1u 1n 1n 10u 20u)
-vclk clk_source 0 pulse(0 1.2 31.25n 1n 1n 61.5n 125n)
+* CLK is two pulse sources in series, each with half of every 1 ns edge, so that ngspice
+* places a time point at the middle of each edge. Without it a 0.4 ns step crosses the
+* clock gate's threshold, Newton does not converge, and a runaway iterate can stop the
+* run with a NaN.
+vclk clk_source clk_mid pulse(0 0.6 31.75n 0.5n 0.5n 62n 125n)
+vclk_mid clk_mid 0 pulse(0 0.6 31.25n 0.5n 0.5n 62n 125n)
 rpd pd_source pd 1k
 rclk clk_source clk 1k
 

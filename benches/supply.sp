@@ -6,7 +6,12 @@ soutia supply: active and power-down current of the whole macro, CLK running thr
 
 * CLOCK AND POWER-DOWN
 * CLK rises at 10 ns + k 125 ns, PD falls at 0.3 us and rises again at 2.85 us
-vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)
+* CLK is two pulse sources in series, each with half of every 1 ns edge, so that ngspice
+* places a time point at the middle of each edge. Without it a 0.4 ns step crosses the
+* clock gate's threshold, Newton does not converge, and a runaway iterate can stop the
+* run with a NaN.
+vclk clk_s clk_mid pulse(0 {vdd/2} 10.5n 0.5n 0.5n 62n 125n)
+vclk_mid clk_mid 0 pulse(0 {vdd/2} 10n 0.5n 0.5n 62n 125n)
 rclk clk_s clk 1k
 vpd pd_s 0 pulse({vdd} 0 0.3u 1n 1n 2.55u 40u)
 rpd pd_s pd 1k

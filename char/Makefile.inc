@@ -7,8 +7,11 @@ MC_RECORD  ?= doc/montecarlo.md
 
 # EVERY BENCH AT EVERY CORNER AND CROSSING
 corners: rtl layout
-	$(SIGNOFF) run char/corners.toml --only spec -j $(CHAR_JOBS); \
-	    status=$$?; cat build/signoff/soutia-corners/spec/table.md; exit $$status
+	start=$$(date +%s); $(SIGNOFF) run char/corners.toml --only spec -j $(CHAR_JOBS); \
+	    status=$$?; cat build/signoff/soutia-corners/spec/table.md; \
+	    $(PYTHON) -m soutia.corners --status $$status --seconds $$(( $$(date +%s) - start )) \
+	        --command "signoff run char/corners.toml --only spec -j $(CHAR_JOBS)" || exit 2; \
+	    exit $$status
 
 # MONTE CARLO OF THE WAKE
 mc: rtl layout

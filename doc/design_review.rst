@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading the specification and the
-plan and working concrete cases through them by hand. A second reading of the plan
-added two cases (R2-1 and R2-2). The table keeps each finding with its failing case,
-its severity, what we changed and the test or run that covers it. Where a case was
+The plan was reviewed before any design work by reading the specification and
+the plan and working concrete cases through them on paper. A second reading of
+the plan added two cases (R2-1 and R2-2). The first cut was then reviewed with
+its waveforms (R3-1 to R3-7), and the plan for the drawn core by reading it
+(R4-1 to R4-7). The table keeps each finding with its failing case, its
+severity, what changed and the test or run that covers it. Where a case was
 simulated here, the run is named.
 
 .. list-table::
@@ -107,7 +109,100 @@ simulated here, the run is named.
        headroom, slewing, clamp, bias wake-up or mismatch, so a die whose M5 leaves
        saturation still counts as good.
      - serious
-     - make mc VDD=1.08 is to run the transistor wake bench with mismatch at the
-       slow corners and count the dies that meet the settling, offset and bandwidth
-       rows. The datasheet publishes that yield.
-     - Not built yet. make mc stands in the pending list with this rule.
+     - make mc VDD=1.08 runs the whole macro's wake on transistors, with the
+       extracted core, for 100 dies at slow_cold and at slow_hot, and judges
+       settling and bandwidth die by die.
+     - make mc and its record, doc/montecarlo.md.
+   * - R3-1
+     - tests/test_measure.py imported scipy, which requirements.txt did not list.
+       CI passed only where scipy happened to be installed.
+     - serious
+     - requirements.txt lists every package that the project imports, and .ci/run
+       installs them into a fresh environment under build/ without the machine's
+       site packages.
+     - .ci/run itself.
+   * - R3-2
+     - At wake M7 pushed up to 65 uA into VREF through the clamp for about 150 ns
+       while M6's gate charged from the tail.
+     - serious
+     - The OUT-to-VREF gate follows the sleep line and opens with the bias. The
+       amplifier wakes as a follower through the OUT-to-IIN gate. See the failure
+       note on the wake kick.
+     - The project's row wake_vref_current (wake.iref_peak_ua, at most 10 uA at
+       every corner), and follower_stability for the follower's margin.
+   * - R3-3
+     - The wake and supply benches passed only by luck of the step control. A NaN
+       appeared 0.3 to 0.4 ns into a rising CLK edge.
+     - serious
+     - See the failure note on the timestep at clock edges.
+     - The wake and supply benches at every corner with the maximum step at 5 ns and
+       10 ns, run outside CI and recorded there.
+   * - R3-4
+     - The sequencer draws 0.50 uA in sleep at fast_hot against its 0.2 uA budget.
+     - minor
+     - None. The power-down row is met with a wide margin.
+     - supply.idd_pd_seq_ua, printed by the supply bench.
+   * - R3-5
+     - The DC gain is 56 to 58 dB against the 60 dB budget.
+     - minor
+     - None. The transimpedance error of 0.15% is far inside the row.
+     - The transimpedance row and make size.
+   * - R3-6
+     - soutia/size.py holds the procedure, the circuit reader, the deck writers, the
+       mismatch reader and the loop model in one file.
+     - minor
+     - Not split yet. It is split by concern when the sizing code is next changed.
+     - Reading.
+   * - R3-7
+     - A partial-swing PD pulse can disturb the bias while the count, the clamp and
+       READY stay as they were.
+     - serious
+     - Not built yet, listed in signoff/pending. The bias, the clamp and the counter
+       are to act on one PD decision.
+     - Short and partial-swing PD pulses in the sequencer's bench and the wake bench,
+       not built yet.
+   * - R4-1
+     - A switch from M6's gate to the mirror diode leaves the wake kick near 55 uA,
+       since the joined node still charges from the tail alone.
+     - serious
+     - Not used. The fix of R3-2 takes OUT off VREF once the amplifier is biased.
+     - wake_vref_current at every corner.
+   * - R4-2
+     - Entering sleep, the clamp returns the charge of OUT and the ADC capacitor
+       into VREF, where no bench looked.
+     - serious
+     - Inherent to a clamp to VREF. The wake bench enters sleep at 6 us with 4 uA
+       flowing and prints the charge above the photocurrent that VREF then carries.
+     - The project's row sleep_vref_charge (wake.qref_sleep_pc, at most 1 pC at
+       every corner).
+   * - R4-3
+     - The input pair cannot share M5's N-well, since its bulk is the tail.
+     - serious
+     - The pair and its dummies sit in a well of their own on the tail, 4 um from
+       the VDD well.
+     - LVS in signoff/soutia_core.toml.
+   * - R4-4
+     - Counting the offset die by die would report 99% for a population that fails
+       the 3-sigma limit.
+     - serious
+     - make mc judges settling and bandwidth die by die, prints the offset as the
+       mean and 3 sigma of the dies, and prints the confidence bound beside the
+       yield.
+     - soutia/montecarlo.py with its tests, and the record in doc/montecarlo.md.
+   * - R4-5
+     - Two M3 and M4 fingers of 1.25 um against M6 units of 2.5 um would break the
+       15 to 1 ratio.
+     - minor
+     - M3 and M4 have two fingers and M6 has 30, all of 1.25 um. The drawing script
+       stops if the three finger widths differ.
+     - LVS in signoff/soutia_core.toml.
+   * - R4-6
+     - A linear model reads 0% nonlinearity by construction.
+     - minor
+     - Linearity stays on the transistors' lin bench.
+     - The nonlinearity row.
+   * - R4-7
+     - A clamped amplifier at 1.32 V lets M7 and M6 differ by about 5 uA.
+     - minor
+     - Part of R3-2. OUT is no longer pinned to VREF while the amplifier is biased.
+     - wake_vref_current at fast_hot.

@@ -53,26 +53,59 @@ to the planned 30 and 15 units.
 Timestep too small at clock edges
 ---------------------------------
 
-The wake and supply benches stopped with "Timestep too small", always 0.3 to 0.4 ns
-into a rising CLK edge, with CLK between 0.3 and 0.4 V, at any corner. With
-``set ngdebug`` ngspice reports a NaN in the solution. The node that it names is the
-first free node of the deck (VREF, or the bench mirror's diode when VREF was tied to
-its source), so the NaN spreads through the whole solve and does not point at its
-source. We have not found the device that returns it. The clock gate alone, driven
-the same way, ran 160 edges without a failure.
+The wake and supply benches stopped with "Timestep too small" 0.3 ns into a
+CLK edge, rising or falling, at any corner. With ``set ngdebug`` ngspice
+reported a NaN at the deck's first free node (VREF), which only shows that the
+NaN had spread through the whole solve.
 
-Which corner and edge failed moved with every change of step control. Over the eight
-wake and supply runs, abstol=1e-11, rshunt=1e12, cshunt, vntol, KLU, trapezoidal
-integration and reltol=1e-3 each left one to three runs failing, and 2 fF on every
-net inside the sequencer left three.
+Attempt 1, in the first cut: estimated pin wire loads, method=gear,
+reltol=1e-4 and a maximum step of 5 ns. The sign-off passed, but the supply
+bench at typ still failed with ``tran 10n`` or ``tran 20n``, and the supply
+bench at slow_cold failed at 1.01 us on the first extracted core.
 
-The CLK pin net had only the clock gate's input, a few fF, behind the bench's
-1 kOhm. The macro now carries estimated wire loads from its PD, CLK and READY pins to
-the sequencer (20 fF, 20 fF and 10 fF in soutia). With these, all eight runs of the
-sign-off passed with method=gear and reltol=1e-4 alone. This is not a fix at the
-cause. The supply bench at typ still failed with a maximum step of 10 ns or 20 ns
-instead of 5 ns, so the benches keep 5 ns and any change to them must be run at all
-four corners.
+Attempt 2: abstol, rshunt, cshunt, vntol, KLU, trapezoidal integration,
+reltol=1e-3 and 2 fF on every net inside the sequencer, one at a time. Each
+moved the failure to another run or edge without removing it.
+
+Attempt 3: every PSP evaluation was logged with its node voltages and Newton
+iteration, which showed the same sequence at every failure:
+
+- ngspice puts a time point at each corner of the CLK pulse. After the corner
+  at the start of an edge it steps 0.1 ns, then 0.2 ns, and then tries 0.4 ns,
+  from 0.3 to 0.7 ns into the edge. Within this step CLK crosses the clock
+  gate's threshold, and the clock gate, the gated clock and the clock
+  inverters of the flops all switch.
+- The kit's PSP 103 model asks ngspice for no voltage limiting. After three
+  iterations the clock gate's CLKBB node stood at -2.1 V, and the iterate then
+  wandered between a few volts and a few tens of volts. ngspice allows at
+  least 100 iterations on a transient time point (itl4=5 and itl4=10 both gave
+  101), so the iterate has time to run away. Over 36 runs of the unchanged
+  benches at the four corners, on the schematic and on the extracted core, 67
+  of 626 such 0.4 ns steps did not converge, and 6 of 949 steps of 0.25 to
+  0.35 ns. None of 5331 steps of about 0.2 ns or less across the middle of an
+  edge failed, and none took more than 17 iterations.
+- In some of the failed steps the iterate passed 1 MV. There PSP's source or
+  drain junction current evaluates to NaN (a single sg13_lv_nmos gives a
+  finite current with its drain 1.2 MV below its bulk and a NaN at 3 MV).
+- After a failed step ngspice retries with an eighth of the step, but it
+  starts from the last iterate and not from the last accepted point. With a
+  NaN in it every retry fails until the step reaches its minimum.
+
+Whether a run failed therefore depended on whether one of its unconverged
+steps happened to reach the NaN, which is why the options of attempt 2 only
+moved it. The runs that passed had unconverged steps too, for example one in
+the supply bench at typ with ``tran 5n``.
+
+Fix: the benches make CLK from two pulse sources in series, each carrying half
+of every edge, which gives the same waveform with a corner at the middle of
+each edge. No step across the clock gate's threshold is then longer than
+about 0.2 ns. With it the wake and supply benches passed at all four corners
+with ``tran 5n``, ``10n`` and ``20n``. No time point failed to converge in the
+42 of these runs that were logged, and they took 4% to 16% fewer Newton
+iterations than the same runs without it. benches/seq_cells.sp builds its
+clock the same way (three unconverged time points before, none after). A new
+bench that clocks the sequencer on transistors must do the same, or bound the
+step across its clock edges in another way.
 
 Comparisons in ngspice control blocks
 -------------------------------------
@@ -86,8 +119,8 @@ DC gain below the plan
 
 The plan budgets more than 60 dB of open-loop gain so that the transimpedance error
 stays below 0.1%. The first cut has 57 dB at typ and 56 dB at slow_hot (make size),
-an error of 0.14% to 0.16%. The transimpedance row allows 98 to 102 dBOhm, so we keep
-the L of 1 um that holds the mirror pole and Cgs6 and note the miss here.
+an error of 0.14% to 0.16%. The transimpedance row allows 98 to 102 dBOhm, so the L of 1 um that holds the mirror pole and Cgs6
+stays and the miss is noted here.
 
 Sequencer sleep current above the plan
 --------------------------------------
@@ -96,7 +129,7 @@ The plan budgets 0.2 uA for the sequencer in power-down. The supply bench measur
 0.50 uA at fast_hot (idd_pd_seq_ua in the sign-off run). A run of the same deck at
 fast_hot with CLK stopped after its 35th edge left 0.25 uA, so half is the leakage of the 28 cells at 85 C and 1.32 V and half
 is the clock gate's own latch toggling at 8 MHz. The power-down row is met at
-0.56 uA against 2 uA, so we keep the cells as synthesised.
+0.56 uA against 2 uA, so the cells stay as synthesised.
 
 
 Layout of soutia_core
