@@ -23,6 +23,16 @@ cready ready 0 5f
 
 xdut vdd 0 iin vref vout ibias pd clk ready soutia
 
+* STARTING GUESS OF THE SLEEP STATE
+* The kit's PSP model asks for no voltage limiting, so Newton started from zero can run
+* away to a NaN: 2 of 200 dies failed their operating point in the first run. From the
+* known sleep state all 200 converged, those two by source stepping, and the others to
+* the same point as without it within 41 uV.
+* The names are the extracted core's nets; ngspice ignores a nodeset on a missing node
+* with a warning, which soutia/montecarlo.py counts as a failed die.
+.nodeset v(xdut.xafe.bp)={vdd} v(vout)=0.45 v(iin)=0.45
+.nodeset v(xdut.xafe.xcore.xamp_tail)=0.45 v(xdut.xafe.xcore.xamp_n1)=0 v(xdut.xafe.xcore.xamp_n2)=0
+
 .control
 tran 5n 5.5u
 let vhalf = v(vdd)[0] / 2

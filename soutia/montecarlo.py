@@ -371,8 +371,9 @@ def record_text(results, limits, corners, run):
     vdd = run["vdd"]
     samples = results[0].dies
     introduction = [
-        "We simulate the whole macro on transistors, the synthesised sequencer included, once for each "
-        "die, with a mismatch draw of the kit's models per die and the sign-off command's fixed seeds. "
+        "The whole macro is simulated on transistors, the core from its C-only extraction and the "
+        "synthesised sequencer included, once for each die, with a mismatch draw of the kit's models per "
+        "die and the sign-off command's fixed seeds. "
         "The deck benches/mc.sp applies 2 uA before wake and takes the settling error when READY rises, "
         "then steps the photocurrent to zero for the output offset, then applies a 1 uA step whose "
         "10-90% rise time gives the bandwidth by the first-order relation 0.35 / tr.",

@@ -1,0 +1,70 @@
+# Wake waveforms at typ and slow_cold
+
+What the wake bench does not print, read from its waveforms on the extracted core.
+
+## Run
+
+The decks of the wake bench that `make corners` left in
+build/signoff/soutia-corners/spec/wake/typ and .../slow_cold (commit b495f19 with the
+two-source clock of the failure note "Timestep too small at clock edges") were run again
+by hand with ngspice, unchanged except for a maximum step of 1 ns, a 0 V source in the
+drain of the bench's IBIAS mirror, and `wrdata` of PD, CLK, bias_en, clamp_en, READY,
+VOUT, IIN, VREF, BP, the first-stage output n1, the second-stage gate n2, the tail, and
+the currents of VDD, of the VREF source and into IBIAS. The scratch script and its
+waveforms are not part of the project; the figures below are read from them. A second
+pair of runs of the same decks wakes the macro again 0.7 us and 1.5 us after sleep
+entry (PD period of 6.2 us and 7 us, tran to 10.7 us and 11.5 us).
+
+PD falls at 0.5 us with 2 uA of photocurrent, the photocurrent steps to 4 uA at 4 us,
+and PD rises at 6 us.
+
+## What was read
+
+| Signal | typ (tt, 1.2 V, 27 C) | slow_cold (ss, 1.08 V, -20 C) |
+|---|---|---|
+| VDD current asleep, CLK running, mean | 0.13 uA, clock edges to 72 uA for about 1 ns | 0.086 uA, edges to 50 uA |
+| VDD current awake after READY, mean (median between edges) | 84.4 uA (82.8 uA) | 78.6 uA (77.3 uA) |
+| Clock charge a period awake, above the median | 0.19 pC, 1.5 uA at 8 MHz | 0.16 pC, 1.3 uA |
+| IBIAS asleep | 0 | 0 |
+| IBIAS at wake, peak and charge above the steady current | 165 uA, 0.089 pC, over 19 ns | 100 uA, 0.082 pC, over 19 ns |
+| IBIAS awake | 10.5 uA | 10.0 uA |
+| VREF current while clamped, largest | 3.4 uA | 3.1 uA |
+| VOUT while clamped, peak and when | 0.722 V, 56 ns after PD falls | 0.780 V, 68 ns after PD falls |
+| VOUT back within 5 mV of VREF | 124 ns after PD falls | 150 ns after PD falls |
+| VOUT when the clamp opens (385 ns) | 0.451 V | 0.457 V |
+| IIN after the clamp opens, lowest | 0.429 V | 0.430 V |
+| VREF current at sleep entry, peak and time above 10 uA | 134 uA, 9.5 ns | 70 uA, 18 ns |
+| VOUT and IIN 0.4 us after sleep entry, 4 uA flowing | 0.447 V and 0.445 V | 0.438 V and 0.428 V |
+| BP, n1, n2, tail asleep before the wake | 1.20, 0.003, 0.000, 0.44 V | 1.08, 0.008, 0.000, 0.46 V |
+| BP, n1, n2, tail awake | 0.80, 0.34, 0.33, 0.83 V | 0.61, 0.40, 0.40, 0.90 V |
+| Tail 0.4 us after sleep entry | 0.60 V, still falling | 0.69 V, still falling |
+| Settling at READY of a second wake 0.7 us after sleep entry, 4 uA | 0.00038% | 0.00048% |
+| Settling at READY of a second wake 1.5 us after sleep entry, 4 uA | 0.00038% | 0.00048% |
+
+## Findings
+
+- **VOUT and IIN rise while clamped.** When PD falls, M7 conducts as soon as BP falls,
+  while M6 waits for the first stage to charge n2. Since the OUT-to-VREF gate opens
+  with the sleep line, the difference charges OUT, IIN, the 2 pF photodiode and the
+  1 pF ADC load instead of VREF, and both rise by up to 0.27 V (typ) and 0.33 V
+  (slow_cold) for about 100 ns. The amplifier, a follower while clamped, brings them
+  back to VREF well before the clamp opens. This is the price of keeping the kick out
+  of VREF (failure note "Current kick into VREF at wake"); the photodiode only sees
+  more reverse bias, and READY is low. The datasheet should state it.
+- **IBIAS at wake.** Asleep, the switch to IBIAS is open and the bias source's output
+  falls to VSS; BP is held at VDD. At wake the switch joins them, and the source takes
+  a pulse of 100 to 165 uA and 0.08 to 0.09 pC for about 19 ns before it carries its
+  10 uA. The bench mirror takes it; a shared bias generator on the chip must too, or
+  see its other outputs disturbed. The datasheet should state it. No bench measures
+  it yet.
+- **VREF at sleep entry.** The charge is within the project's row (at most 1 pC), but
+  it arrives as a pulse of 70 to 134 uA for 10 to 20 ns, from OUT and the ADC load
+  discharging through the OUT-to-VREF gate. The reference buffer must take it.
+- **The clock gate stays open while awake.** The sequencer's flops are clocked on
+  every edge after READY, which costs 1.3 to 1.5 uA of the active current (about 2%).
+  Closing the gate with READY would save it; it belongs with the sequencer's
+  self-checking bench, which must then show that READY and clamp_en hold.
+- **A short sleep does not upset the next wake.** The tail and n1 decay slowly after
+  sleep entry (the tail is still at 0.60 to 0.69 V 0.4 us later), so a wake soon after
+  sleep starts from another state than the bench's. A second wake 0.7 us or 1.5 us
+  after sleep entry settled to 0.0005% or better at READY at both corners.
