@@ -23,15 +23,12 @@ cready ready 0 5f
 
 xdut vdd 0 iin vref vout ibias pd clk ready soutia
 
-* STARTING GUESS OF THE SLEEP STATE
-* The kit's PSP model asks for no voltage limiting, so Newton started from zero can run
-* away to a NaN: 2 of 200 dies failed their operating point in the first run. From the
-* known sleep state all 200 converged, those two by source stepping, and the others to
-* the same point as without it within 41 uV.
-* The names are the extracted core's nets; ngspice ignores a nodeset on a missing node
-* with a warning, which soutia/montecarlo.py counts as a failed die.
-.nodeset v(xdut.xafe.bp)={vdd} v(vout)=0.45 v(iin)=0.45
-.nodeset v(xdut.xafe.xcore.xamp_tail)=0.45 v(xdut.xafe.xcore.xamp_n1)=0 v(xdut.xafe.xcore.xamp_n2)=0
+* OPERATING POINT
+* The kit's PSP model asks for no voltage limiting. ngspice's first plain Newton solve
+* from zero ran away to a NaN in 2 of 200 dies, and the gmin and source stepping that
+* followed did not recover. noopiter goes straight to gmin stepping, which found the
+* sleep state of all 200 dies, within 37 uV of the others' plain solution.
+.option noopiter
 
 .control
 tran 5n 5.5u

@@ -27,7 +27,6 @@ FAILURE_PATTERNS = [
         r"singular matrix",
         r"could ?n[o']t be loaded",
         r"cannot open",
-        r"non-existent node",
     )
 ]
 

@@ -350,12 +350,3 @@ def test_exit_of_the_command(tmp_path, capsys, status, expected):
     assert record.exists() == (expected == 0)
     if expected == 0:
         assert "| Netlists | as the command reports them: Schematic of soutia_seq, soutia_bias |" in record.read_text()
-
-
-def test_nodeset_on_a_missing_net_fails_the_die(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("Warning : Nodeset on non-existent node - xdut.xafe.xcore.xamp_tail, ignored\n"
-                   + die_log(3e-4, 1.55, -0.65))
-    die = montecarlo.read_log(log, 1)
-    assert die.run_failed
-    assert "non-existent node" in die.errors[0]
