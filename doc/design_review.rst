@@ -1,13 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading the specification and
-the plan and working concrete cases through them on paper. A second reading of
-the plan added two cases (R2-1 and R2-2). The first cut was then reviewed with
-its waveforms (R3-1 to R3-7), and the plan for the drawn core by reading it
-(R4-1 to R4-7). The table keeps each finding with its failing case, its
-severity, what changed and the test or run that covers it. Where a case was
-simulated here, the run is named.
+The findings come from reading the specification and the plan before any design work
+and working concrete cases through them (DR), from a second reading of the plan
+(R2-1 and R2-2), from the first cut and its waveforms (R3-1 to R3-7), and from
+reading the plan for the drawn core (R4-1 to R4-7). The table keeps each finding
+with its failing case, its severity, what changed and the test or run that covers
+it. Where a case was simulated here, the run is named.
 
 .. list-table::
    :header-rows: 1
@@ -135,8 +134,9 @@ simulated here, the run is named.
        appeared 0.3 to 0.4 ns into a rising CLK edge.
      - serious
      - See the failure note on the timestep at clock edges.
-     - The wake and supply benches at every corner with the maximum step at 5 ns and
-       10 ns, run outside CI and recorded there.
+     - The wake and supply benches at every corner with the maximum step at 5 ns,
+       10 ns and 20 ns, run outside CI on the extracted core, all without error,
+       recorded in that note.
    * - R3-4
      - The sequencer draws 0.50 uA in sleep at fast_hot against its 0.2 uA budget.
      - minor

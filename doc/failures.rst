@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each failure met while building the first cut, with its cause and the fix that
-stands now.
+Each failure met while building the macro, with its cause and the fix that stands
+now.
 
 M6 conducting in power-down
 ---------------------------
@@ -99,13 +99,83 @@ the supply bench at typ with ``tran 5n``.
 Fix: the benches make CLK from two pulse sources in series, each carrying half
 of every edge, which gives the same waveform with a corner at the middle of
 each edge. No step across the clock gate's threshold is then longer than
-about 0.2 ns. With it the wake and supply benches passed at all four corners
-with ``tran 5n``, ``10n`` and ``20n``. No time point failed to converge in the
-42 of these runs that were logged, and they took 4% to 16% fewer Newton
+about 0.2 ns. In the 42 runs of the wake and supply benches that were logged
+with it, no time point failed to converge, and they took 4% to 16% fewer Newton
 iterations than the same runs without it. benches/seq_cells.sp builds its
 clock the same way (three unconverged time points before, none after). A new
 bench that clocks the sequencer on transistors must do the same, or bound the
 step across its clock edges in another way.
+
+Maximum step of 5 ns, 10 ns and 20 ns, outside CI, on the extracted core at the four
+corners of the specification: the 5 ns runs are those of the sign-off run and of
+make corners; for 10 ns and 20 ns, two clones of commit 5a7227b had ``tran 10n`` or
+``tran 20n`` in benches/wake.sp and benches/supply.sp and each ran
+``signoff sim signoff/soutia.toml wake supply -j 1`` on 2026-12-25. All 16 runs ended
+without an error, and the rows moved by little:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, worst corner
+     - 5 ns
+     - 10 ns
+     - 20 ns
+   * - settling at READY, fast_hot
+     - 0.001052%
+     - 0.001052%
+     - 0.001052%
+   * - peak VREF current while clamped, fast_hot
+     - 4.102 uA
+     - 4.107 uA
+     - 4.107 uA
+   * - VREF charge at sleep entry, slow_hot
+     - 0.8388 pC
+     - 0.8383 pC
+     - 0.8379 pC
+   * - power-down current, fast_hot
+     - 0.5655 uA
+     - 0.5675 uA
+     - 0.5720 uA
+   * - active current, typ
+     - 85.29 uA
+     - 85.30 uA
+     - 85.31 uA
+
+Operating point of two Monte Carlo dies
+---------------------------------------
+
+The first run of make mc (commit 5a7227b, 2026-12-25, 1562 s with 7 simulations at
+once) lost two dies at slow_cold, samples 1 and 69, before the wake began: dynamic
+gmin stepping, true gmin stepping and source stepping all failed, the transient
+operating point stopped with "timestep too small", and every node, VREF first, was a
+NaN. Their yield was 98 of 100 (failure rate at most 6.16% at 95% confidence); the
+other 98 dies and all 100 at slow_hot met settling and bandwidth. A transient from
+zero instead of an operating point (``tran 1n 450n uic``) ran through for both dies
+and left them asleep, so the failure lies in the solve and not in the circuit.
+
+Attempt 1: benches/mc.sp gave ngspice the sleep state as a starting guess, with
+``.nodeset`` on BP, VOUT, IIN, the tail, n1 and n2. An ``op`` of each of the 200 dies,
+run outside the command, then converged, the two by source stepping. The second run
+of make mc (commit bbd5f89, 1404 s with 8 at once) still lost sample 69 at slow_cold
+(yield 99 of 100, failure rate at most 4.66%): the transient's operating point does
+not take the same path as ``op``, and source stepping failed there.
+
+Attempt 2: the transient operating point of sample 69 alone, with ``gminsteps=100``,
+``srcsteps=100``, both, or ``itl1=500``: each failed as before.
+
+Cause and fix: ngspice first tries a plain Newton solve from zero. PSP 103 asks for
+no voltage limiting, as in the failure at the clock edges, and for these two mismatch
+draws that first solve ran away, after which neither gmin nor source stepping
+recovered. ``.option noopiter`` skips that first solve and starts with gmin stepping.
+With it the transient operating points of all 200 dies (``tran 5n 20n``, run outside
+the command) converged by dynamic gmin stepping, with or without the starting guess,
+and the 198 that converged before moved by at most 37 uV. benches/mc.sp now has
+``noopiter`` and no starting guess. The wake and supply benches, which run no
+mismatch, converge at the four corners without it and are left as they are. The
+third run of make mc is the one in doc/montecarlo.md: commit 61676a9 (the uncommitted
+change that its record names was an edit of doc/wake_waveforms.md alone), 1421 s with 8
+at once, 100 of 100 dies at each corner met settling and bandwidth (failure rate at most
+2.95% at 95% confidence), and no die's simulation failed.
 
 Comparisons in ngspice control blocks
 -------------------------------------

@@ -1,10 +1,11 @@
 # Monte Carlo of the wake at 1.08 V
 
-We simulate the whole macro on transistors, the synthesised sequencer included, once for
-each die, with a mismatch draw of the kit's models per die and the sign-off command's fixed
-seeds. The deck benches/mc.sp applies 2 uA before wake and takes the settling error when
-READY rises, then steps the photocurrent to zero for the output offset, then applies a 1 uA
-step whose 10-90% rise time gives the bandwidth by the first-order relation 0.35 / tr.
+The whole macro is simulated on transistors, the core from its C-only extraction and the
+synthesised sequencer included, once for each die, with a mismatch draw of the kit's models
+per die and the sign-off command's fixed seeds. The deck benches/mc.sp applies 2 uA before
+wake and takes the settling error when READY rises, then steps the photocurrent to zero for
+the output offset, then applies a 1 uA step whose 10-90% rise time gives the bandwidth by
+the first-order relation 0.35 / tr.
 
 Settling (at most 1 %) and bandwidth (at least 1 MHz) are judged die by die, and the yield
 is the share of dies that meet both. A die whose simulation fails counts as failed and is
@@ -21,25 +22,25 @@ log's.
 | Item | Value |
 |---|---|
 | Date | 2026-12-25 |
-| Command | `signoff sim char/mc.toml mc --corner slow_cold,slow_hot --samples 100 --at vdd=1.08 -j 7 --out build/mc` |
+| Command | `signoff sim char/mc.toml mc --corner slow_cold,slow_hot --samples 100 --at vdd=1.08 -j 8 --out build/mc` |
 | Netlists | as the command reports them: Schematic of soutia_seq, soutia_bias |
-| Commit | 5a7227b |
+| Commit | 61676a9 with uncommitted changes |
 | Corners | slow_cold (ss, 1.08 V, -20 C, res wcs, cap wcs, hbt wcs); slow_hot (ss, 1.08 V, 85 C, res wcs, cap wcs, hbt wcs) |
 | Dies a corner | 100, seeds 1 to 100 |
-| Wall time | 1562 s, 7 simulations at once |
+| Wall time | 1421 s, 8 simulations at once |
 
 ## Yield
 
 | Corner | Dies | Failed | Yield | Failure rate at 95% confidence | Yield at 95% confidence |
 |---|---|---|---|---|---|
-| slow_cold | 100 | 2 | 98.00% | at most 6.16% | at least 93.84% |
+| slow_cold | 100 | 0 | 100.00% | at most 2.95% | at least 97.05% |
 | slow_hot | 100 | 0 | 100.00% | at most 2.95% | at least 97.05% |
 
 ## Offset
 
 | Corner | Dies | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) | Status |
 |---|---|---|---|---|---|---|
-| slow_cold | 98 | 0.102 | 2.518 | -7.45 | 7.66 | met |
+| slow_cold | 100 | 0.106 | 2.496 | -7.38 | 7.59 | met |
 | slow_hot | 100 | -0.006 | 2.426 | -7.28 | 7.27 | met |
 
 ## Worst dies
@@ -51,11 +52,8 @@ log's.
 | slow_cold | offset | 88 | 7.137 mV | mean and 3 sigma only |
 | slow_hot | settling | 79 | 0.0004562 % | at most 1 % |
 | slow_hot | bandwidth | 29 | 1.55 MHz | at least 1 MHz |
-| slow_hot | offset | 88 | 6.755 mV | mean and 3 sigma only |
+| slow_hot | offset | 88 | 6.756 mV | mean and 3 sigma only |
 
 ## Failed dies
 
-| Corner | Sample | Reason |
-|---|---|---|
-| slow_cold | 1 | the simulation failed (Error: Transient op failed, timestep too small) |
-| slow_cold | 69 | the simulation failed (Error: Transient op failed, timestep too small) |
+No die failed.

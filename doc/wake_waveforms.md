@@ -5,15 +5,15 @@ What the wake bench does not print, read from its waveforms on the extracted cor
 ## Run
 
 The decks of the wake bench that `make corners` left in
-build/signoff/soutia-corners/spec/wake/typ and .../slow_cold (commit b495f19 with the
-two-source clock of the failure note "Timestep too small at clock edges") were run again
-by hand with ngspice, unchanged except for a maximum step of 1 ns, a 0 V source in the
-drain of the bench's IBIAS mirror, and `wrdata` of PD, CLK, bias_en, clamp_en, READY,
-VOUT, IIN, VREF, BP, the first-stage output n1, the second-stage gate n2, the tail, and
-the currents of VDD, of the VREF source and into IBIAS. The scratch script and its
-waveforms are not part of the project; the figures below are read from them. A second
-pair of runs of the same decks wakes the macro again 0.7 us and 1.5 us after sleep
-entry (PD period of 6.2 us and 7 us, tran to 10.7 us and 11.5 us).
+build/signoff/soutia-corners/spec/wake/typ and .../slow_cold on 2026-12-25 (the benches
+and circuits of commit 5a7227b, the core extracted) were run again with ngspice,
+unchanged except for a maximum step of 1 ns, a 0 V source in the drain of the bench's
+IBIAS mirror, and `wrdata` of PD, CLK, bias_en, clamp_en, READY, VOUT, IIN, VREF, BP,
+the first-stage output n1, the second-stage gate n2, the tail, and the currents of VDD,
+of the VREF source and into IBIAS. The scratch script and its waveforms are not part of
+the project; the figures below are read from them. A second pair of runs of the same
+decks wakes the macro again 0.7 us and 1.5 us after sleep entry (PD period of 6.2 us and
+7 us, tran to 10.7 us and 11.5 us).
 
 PD falls at 0.5 us with 2 uA of photocurrent, the photocurrent steps to 4 uA at 4 us,
 and PD rises at 6 us.
