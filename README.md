@@ -155,7 +155,9 @@ runs shared the 8 cores:
 
 The supply bench carries a second copy of the sequencer on its own supply to give
 the sequencer's share, and the logic dominates the device evaluation time, so it is
-the slowest bench although its transient is the shorter one.
+the slowest bench although its transient is the shorter one. The whole of .ci/run on a
+clean clone with an empty HOME, pytest and both sign-off runs on 8 cores included, took
+210 s at commit 94add7c on 2026-12-25.
 
 ## Sizing
 
