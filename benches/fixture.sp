@@ -7,7 +7,7 @@ cref vref 0 10p
 
 * BIAS CURRENT
 * bench mirror draws 10 uA out of IBIAS
-* L of 8 um keeps it within 5% as IBIAS moves 0.3 V above the diode
+* L of 8 um keeps it near 10 uA as IBIAS moves 0.3 V above the diode (10.5 uA at typ)
 iref vbench nref 10u
 xmr1 nref nref 0 0 sg13_lv_nmos w=8u l=8u ng=1
 xmr2 ibias nref 0 0 sg13_lv_nmos w=8u l=8u ng=1

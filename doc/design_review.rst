@@ -151,8 +151,13 @@ it. Where a case was simulated here, the run is named.
      - soutia/size.py holds the procedure, the circuit reader, the deck writers, the
        mismatch reader and the loop model in one file.
      - minor
-     - Not split yet. It is split by concern when the sizing code is next changed.
-     - Reading.
+     - Split by concern: the procedure and its report in soutia/size.py, the loop
+       model in soutia/loop.py, the simulations in soutia/sizesim.py with their decks
+       benches/size_passives.sp, size_circuit.sp and size_offset.sp on the shared
+       bench fixture, and the circuit and mismatch readers in soutia/netlist.py.
+       The simulated figures of make size now include the bench mirror's real
+       current (10.5 uA at typ) and moved by up to 5%; the hand figures did not move.
+     - Reading, and the pytest cases of each module.
    * - R3-7
      - A partial-swing PD pulse can disturb the bias while the count, the clamp and
        READY stay as they were.
