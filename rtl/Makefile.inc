@@ -1,49 +1,67 @@
 RTL_BUILD       := build/rtl
+FLOW_BUILD      := build/flow
+FLOW_RESULTS    := $(FLOW_BUILD)/results/ihp-sg13g2/soutia_seq/base
 RTL_CELL_DIR     = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 RTL_CELL_MODELS  = $(RTL_CELL_DIR)/verilog/sg13g2_udp.v $(RTL_CELL_DIR)/verilog/sg13g2_stdcell.v
+RTL_CELL_LIBERTY = $(RTL_CELL_DIR)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL_NEED_PDK     = $(if $(PDK_ROOT),,$(error PDK_ROOT is not set))
+RTL_NEED_FLOW    = $(if $(FLOW_HOME),,$(error FLOW_HOME is not set))
 
 # The kit's cell models use edge-sensitive ifnone paths, which Icarus only warns about.
 RTL_IVERILOG_NOISE := ifnone with an edge-sensitive path is not supported
 
 .PHONY: rtl rtl-sim rtl-gate-sim rtl-cells
 
-# SYNTHESIS AND NETLIST
-rtl: $(RTL_BUILD)/soutia_seq.v $(RTL_BUILD)/soutia_seq.spice
+# SYNTHESIS, FLOW AND NETLIST
+rtl: $(RTL_BUILD)/soutia_seq.v $(RTL_BUILD)/soutia_seq_routed.v $(RTL_BUILD)/soutia_seq.spice
 
 $(RTL_BUILD)/soutia_seq.v $(RTL_BUILD)/soutia_seq.json &: rtl/soutia_seq.sv rtl/synth.tcl
 	$(RTL_NEED_PDK)
 	mkdir -p $(RTL_BUILD)
 	TMPDIR=/tmp yosys -q -l $(RTL_BUILD)/synth.log -c rtl/synth.tcl
 
-$(RTL_BUILD)/soutia_seq.spice: $(RTL_BUILD)/soutia_seq.json soutia/seqnet.py
+$(FLOW_RESULTS)/6_final.v: rtl/soutia_seq.sv flow/config.mk flow/soutia_seq.sdc flow/run.sh
 	$(RTL_NEED_PDK)
-	python3 soutia/seqnet.py $(RTL_BUILD)/soutia_seq.json -o $@
+	$(RTL_NEED_FLOW)
+	bash flow/run.sh $(FLOW_BUILD)
+
+$(RTL_BUILD)/soutia_seq_routed.v: $(FLOW_RESULTS)/6_final.v soutia/routed.py
+	mkdir -p $(RTL_BUILD)
+	python3 soutia/routed.py $< -o $@
+
+RTL_ROUTED_READ = read_liberty -lib $(RTL_CELL_LIBERTY); read_verilog $<; \
+                  hierarchy -check -top soutia_seq; write_json $@
+
+$(RTL_BUILD)/soutia_seq_routed.json: $(RTL_BUILD)/soutia_seq_routed.v
+	$(RTL_NEED_PDK)
+	yosys -q -l $(RTL_BUILD)/routed.log -p '$(RTL_ROUTED_READ)'
+
+$(RTL_BUILD)/soutia_seq.spice: $(RTL_BUILD)/soutia_seq_routed.json soutia/seqnet.py
+	$(RTL_NEED_PDK)
+	python3 soutia/seqnet.py $< -o $@
 
 # LOGIC SIMULATION
-# Both runs pass only with a zero exit code and a final line reporting no failure.
-rtl-sim: rtl/soutia_seq.sv benches/soutia_seq_tb.sv
+# Each run passes only with a zero exit code and a final line reporting no failure.
+# $(1) is the design, $(2) the name of the run.
+define rtl_icarus
 	$(RTL_NEED_PDK)
 	mkdir -p $(RTL_BUILD)
-	iverilog -g2012 -s soutia_seq_tb -o $(RTL_BUILD)/soutia_seq_tb.vvp \
-	    benches/soutia_seq_tb.sv rtl/soutia_seq.sv $(RTL_CELL_MODELS) \
-	    > $(RTL_BUILD)/soutia_seq_tb.compile.log 2>&1 \
-	    || { cat $(RTL_BUILD)/soutia_seq_tb.compile.log; exit 1; }
-	grep -v '$(RTL_IVERILOG_NOISE)' $(RTL_BUILD)/soutia_seq_tb.compile.log || true
-	vvp -n $(RTL_BUILD)/soutia_seq_tb.vvp > $(RTL_BUILD)/soutia_seq_tb.log; \
-	    status=$$?; cat $(RTL_BUILD)/soutia_seq_tb.log; test $$status -eq 0
-	tail -n 1 $(RTL_BUILD)/soutia_seq_tb.log | grep -Eqx '[0-9]+ passed, 0 failed'
+	iverilog -g2012 -s soutia_seq_tb -o $(RTL_BUILD)/$(2).vvp \
+	    benches/soutia_seq_tb.sv $(1) $(RTL_CELL_MODELS) \
+	    > $(RTL_BUILD)/$(2).compile.log 2>&1 \
+	    || { cat $(RTL_BUILD)/$(2).compile.log; exit 1; }
+	grep -v '$(RTL_IVERILOG_NOISE)' $(RTL_BUILD)/$(2).compile.log || true
+	vvp -n $(RTL_BUILD)/$(2).vvp > $(RTL_BUILD)/$(2).log; \
+	    status=$$?; cat $(RTL_BUILD)/$(2).log; test $$status -eq 0
+	tail -n 1 $(RTL_BUILD)/$(2).log | grep -Eqx '[0-9]+ passed, 0 failed'
+endef
 
-rtl-gate-sim: $(RTL_BUILD)/soutia_seq.v benches/soutia_seq_tb.sv
-	$(RTL_NEED_PDK)
-	iverilog -g2012 -s soutia_seq_tb -o $(RTL_BUILD)/soutia_seq_gate_tb.vvp \
-	    benches/soutia_seq_tb.sv $(RTL_BUILD)/soutia_seq.v $(RTL_CELL_MODELS) \
-	    > $(RTL_BUILD)/soutia_seq_gate_tb.compile.log 2>&1 \
-	    || { cat $(RTL_BUILD)/soutia_seq_gate_tb.compile.log; exit 1; }
-	grep -v '$(RTL_IVERILOG_NOISE)' $(RTL_BUILD)/soutia_seq_gate_tb.compile.log || true
-	vvp -n $(RTL_BUILD)/soutia_seq_gate_tb.vvp > $(RTL_BUILD)/soutia_seq_gate_tb.log; \
-	    status=$$?; cat $(RTL_BUILD)/soutia_seq_gate_tb.log; test $$status -eq 0
-	tail -n 1 $(RTL_BUILD)/soutia_seq_gate_tb.log | grep -Eqx '[0-9]+ passed, 0 failed'
+rtl-sim: rtl/soutia_seq.sv benches/soutia_seq_tb.sv
+	$(call rtl_icarus,rtl/soutia_seq.sv,soutia_seq_tb)
+
+rtl-gate-sim: $(RTL_BUILD)/soutia_seq.v $(RTL_BUILD)/soutia_seq_routed.v benches/soutia_seq_tb.sv
+	$(call rtl_icarus,$(RTL_BUILD)/soutia_seq.v,soutia_seq_gate_tb)
+	$(call rtl_icarus,$(RTL_BUILD)/soutia_seq_routed.v,soutia_seq_routed_tb)
 
 # TRANSISTOR-LEVEL CHECK
 # ngspice does not expand environment variables in .lib and .include lines,

@@ -42,7 +42,8 @@ def spice_name(name):
     name = name.lstrip("\\")
     name = re.sub(r"\[(\d+)\]", r"_\1", name)
     name = re.sub(r"[^A-Za-z0-9_]", "_", name)
-    return name.strip("_") or "net"
+    name = name.strip("_") or "net"
+    return "n" + name if name[0].isdigit() else name
 
 
 # ngspice folds case, so names are kept unique in lower case.
@@ -106,9 +107,11 @@ def name_nets(module):
 
 def instances(module, pin_orders, net_names):
     namer = Namer([])
+    open_nets = Namer(SUPPLIES + list(net_names.values()))
     lines = []
     flops = 0
     gated_clocks = set()
+    buffered = {}
     clocked = []
 
     cells = sorted(module["cells"].items(),
@@ -118,9 +121,10 @@ def instances(module, pin_orders, net_names):
         if kind not in pin_orders:
             raise NetlistError(f"cell {cell_name} of type {kind} is not in the kit's SPICE file")
         connections = cell["connections"]
+        directions = cell.get("port_directions", {})
         order = pin_orders[kind]
         signal_pins = [pin for pin in order if pin not in SUPPLIES]
-        if sorted(signal_pins) != sorted(connections):
+        if not set(connections) <= set(signal_pins):
             raise NetlistError(f"cell {cell_name} ({kind}) connects {sorted(connections)}, "
                                f"the kit's pins are {sorted(signal_pins)}")
 
@@ -129,6 +133,14 @@ def instances(module, pin_orders, net_names):
             if pin in SUPPLIES:
                 nodes.append(pin)
                 continue
+
+            # The router's netlist leaves unused outputs out.
+            if pin not in connections:
+                if directions.get(pin) != "output":
+                    raise NetlistError(f"pin {pin} of {cell_name} ({kind}) is not connected")
+                nodes.append(open_nets.take(f"{spice_name(cell_name)}_{pin}_open"))
+                continue
+
             bits = connections[pin]
             if len(bits) != 1:
                 raise NetlistError(f"pin {pin} of {cell_name} is {len(bits)} bits wide")
@@ -149,10 +161,18 @@ def instances(module, pin_orders, net_names):
         elif "CLK" in connections:
             flops += 1
             clocked.append((cell_name, connections["CLK"][0]))
+        elif sorted(connections) == ["A", "X"]:
+            buffered[connections["X"][0]] = connections["A"][0]
 
-    # Every flop must sit behind the clock gate, or it is clocked in sleep.
+    # Every flop must sit behind the clock gate, or it is clocked in sleep. The
+    # clock tree's buffers are followed back to the gate.
     for cell_name, bit in clocked:
-        if bit not in gated_clocks:
+        source = bit
+        for _ in range(len(buffered) + 1):
+            if source in gated_clocks or source not in buffered:
+                break
+            source = buffered[source]
+        if source not in gated_clocks:
             raise NetlistError(f"flop {cell_name} is clocked by {net_names[bit]}, "
                                f"not by a {CLOCK_GATE} output")
     return lines, flops

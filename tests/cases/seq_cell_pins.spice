@@ -1,0 +1,11 @@
+.subckt sg13g2_buf_2 X A VDD VSS
+.ends sg13g2_buf_2
+
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends sg13g2_inv_1
+
+.subckt sg13g2_lgcp_1 GCLK CLK GATE VDD VSS
+.ends sg13g2_lgcp_1
+
+.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
+.ends sg13g2_dfrbpq_1
