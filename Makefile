@@ -10,6 +10,7 @@ all: rtl
 include rtl/Makefile.inc
 include layout/Makefile.inc
 include char/Makefile.inc
+include model/Makefile.inc
 
 # WHOLE MACRO AT TYPICAL
 typ: rtl layout

@@ -1,0 +1,49 @@
+soutia model: open-loop gain of the amplifier in soutia_core, loop broken between OUT and FB
+.include benches/fixture.sp
+
+* CONTROLS
+* held by kit inverters: bias on, clamp off
+xinv_bias bias_en 0 vdd 0 sg13g2_inv_1
+xinv_clamp clamp_en vdd vdd 0 sg13g2_inv_1
+
+* PHOTOCURRENT
+ipd iin 0 dc 0
+
+* TOP-LEVEL WIRE LOADS
+* the same as in soutia_afe, which ties OUT and FB
+cw_bp bp 0 40f
+cw_vout vout 0 50f
+cw_iin iin 0 50f
+cw_vref vref 0 30f
+
+* LOOP BREAK
+* closed at DC, so the amplifier keeps its operating point; AC drives FB alone
+vbreak fb vout dc 0 ac 1
+
+* OPERATING POINT HINT
+* Started from zero, the first iteration at slow_hot met a singular matrix
+* between the segments of Rf, so the loop starts at the level of VREF.
+.nodeset v(vout)=0.45 v(iin)=0.45 v(fb)=0.45
+
+xcore vdd 0 iin vref vout fb bp clamp_en sleep soutia_core
+xbias vdd 0 ibias bp bias_en sleep soutia_bias
+
+.control
+op
+
+* OPERATING POINT CHECK
+let vsup = v(vdd)
+let i_out_stage = -i(vdd) + i(vbench)
+let clamp_off = v(clamp_en) lt 0.1 * vsup
+let bias_on = v(bias_en) gt 0.9 * vsup
+let stage_ok = abs(i_out_stage / 68u - 1) lt 0.25
+print v(vout) i_out_stage
+if clamp_off and bias_on and stage_ok
+  ac dec 20 1 1g
+  let gain = (v(vout) - v(vref)) / (v(vref) - v(iin))
+  wrdata openloop.txt gain
+else
+  echo operating point wrong: clamp_off $&clamp_off bias_on $&bias_on stage_ok $&stage_ok
+end
+.endc
+.end
