@@ -4,6 +4,12 @@ soutia supply: active and power-down current of the whole macro, CLK running thr
 
 .include benches/fixture.sp
 
+* OPERATING POINT
+* With the Schmitt input and the routed sequencer, the first plain Newton solve from
+* zero at slow_cold runs away and the stepping that follows does not recover, as in
+* the Monte Carlo bench. noopiter goes straight to gmin stepping.
+.option noopiter
+
 * CLOCK AND POWER-DOWN
 * CLK rises at 10 ns + k 125 ns, PD falls at 0.3 us and rises again at 2.85 us
 * CLK is two pulse sources in series, each with half of every 1 ns edge, so that ngspice

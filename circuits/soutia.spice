@@ -2,7 +2,8 @@
 .subckt soutia VDD VSS IIN VREF VOUT IBIAS PD CLK READY
 
 xafe VDD VSS IIN VREF VOUT IBIAS bias_en clamp_en soutia_afe
-xseq VDD VSS PD CLK bias_en clamp_en READY soutia_seq
+xpdin VDD VSS PD pd_int soutia_pdin
+xseq VDD VSS pd_int CLK bias_en clamp_en READY soutia_seq
 
 * WIRE LOADS
 * pins to the sequencer along the macro's edge

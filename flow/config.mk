@@ -14,6 +14,7 @@ export SLOW_LIB_FILES = $(LIB_DIR)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # FLOORPLAN
+export PRE_FLOORPLAN_TCL = $(SOUTIA_DIR)/flow/keep_delays.tcl
 # The platform's grid puts a VDD and a VSS strap 37.8 um apart at 13.6 um into the
 # core, so the core must be at least 53.6 um square. Its ring needs 16.5 um around it.
 export DIE_AREA  = 0 0 90.00 94.00

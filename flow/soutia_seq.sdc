@@ -32,6 +32,11 @@ set_output_delay -max [expr {0.5 * $clk_period}] -clock clk [get_ports {clamp_en
 set_output_delay -min 0 -clock clk [get_ports {clamp_en READY}]
 set_output_delay 0 -clock clk [get_ports bias_en]
 
+# PD reaches READY through gates alone, so that READY falls before the analog lines
+# move. READY's output delay is meant for its flop, so this bound adds it back and
+# still leaves a tenth of a period at the pin.
+set_max_delay [expr {0.6 * $clk_period}] -ignore_clock_latency -from [get_ports PD] -to [get_ports READY]
+
 # DERATES
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -8,44 +8,61 @@ module soutia_seq (
 );
 
     logic       awake;
+    logic [1:0] awake_delayed;
+    logic       enabled;
+    logic       clock_on;
     logic       gated_clock;
     logic [1:0] sync;
     logic [3:0] count;
     logic       open;
+    logic       ready;
 
-    // RESET AND BIAS
-    assign awake   = ~PD;
-    assign bias_en = awake;
+    // POWER-DOWN DECISION
+    // PD arrives through the macro's Schmitt input, so awake is one clean decision.
+    // READY falls on it at once. The bias, the clamp and the counter act on it two
+    // delay cells later, so READY is low before the output moves, while a wake
+    // starts the bias at once.
+    assign awake = ~PD;
+
+    sg13g2_dlygate4sd3_1 decision_delay_1 (.X(awake_delayed[0]), .A(awake));
+    sg13g2_dlygate4sd3_1 decision_delay_2 (.X(awake_delayed[1]), .A(awake_delayed[0]));
+
+    assign enabled = awake | awake_delayed[1];
+    assign bias_en = enabled;
 
     // CLOCK GATE
+    // Closed again once READY is set, since nothing changes until the next sleep.
+    assign clock_on = enabled & ~ready;
+
     sg13g2_lgcp_1 clock_gate (
         .GCLK (gated_clock),
         .CLK  (CLK),
-        .GATE (awake)
+        .GATE (clock_on)
     );
 
     // RELEASE SYNCHRONISER
-    always_ff @(posedge gated_clock or negedge awake)
-        if (!awake) sync <= 2'b00;
-        else        sync <= {sync[0], 1'b1};
+    always_ff @(posedge gated_clock or negedge enabled)
+        if (!enabled) sync <= 2'b00;
+        else          sync <= {sync[0], 1'b1};
 
     // CYCLE COUNTER
     // The counter holds while sync[1] is low, so D equals Q at the asynchronous
     // release of the reset and no counter flop can go metastable.
-    always_ff @(posedge gated_clock or negedge awake)
-        if (!awake)                count <= 4'd0;
-        else if (sync[1] && !READY) count <= count + 4'd1;
+    always_ff @(posedge gated_clock or negedge enabled)
+        if (!enabled)               count <= 4'd0;
+        else if (sync[1] && !ready) count <= count + 4'd1;
 
     // REGISTERED OUTPUTS
-    always_ff @(posedge gated_clock or negedge awake)
-        if (!awake) begin
+    always_ff @(posedge gated_clock or negedge enabled)
+        if (!enabled) begin
             open  <= 1'b0;
-            READY <= 1'b0;
+            ready <= 1'b0;
         end else begin
             if (count == 4'd1)  open  <= 1'b1;
-            if (count == 4'd13) READY <= 1'b1;
+            if (count == 4'd13) ready <= 1'b1;
         end
 
     assign clamp_en = ~open;
+    assign READY    = ready & awake;
 
 endmodule
