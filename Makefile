@@ -11,6 +11,7 @@ include rtl/Makefile.inc
 include layout/Makefile.inc
 include char/Makefile.inc
 include model/Makefile.inc
+include doc/Makefile.inc
 
 # WHOLE MACRO AT TYPICAL
 typ: rtl layout
