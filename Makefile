@@ -14,7 +14,7 @@ include model/Makefile.inc
 include doc/Makefile.inc
 
 # WHOLE MACRO AT TYPICAL
-typ: rtl layout
+typ: rtl-netlists layout
 	$(SIGNOFF) sim signoff/soutia.toml wake --corner typ
 
 # SIZING PROCEDURE
@@ -26,7 +26,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # EVERYTHING FROM SOURCE, THEN SIGN-OFF
-check: rtl rtl-sim rtl-gate-sim rtl-cells layout test
+check: rtl layout test
 	@failed=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; mkdir -p build; \
 	    $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \

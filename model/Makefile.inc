@@ -13,5 +13,5 @@ $(MODEL_BUILD)/soutia.osdi: model/soutia.va
 # FIT AND CLOSED LOOP AT TYPICAL
 # The bench compiles its own copy of the model into its run folder, so that a
 # stale build/model never stands in for the source.
-model: $(MODEL_BUILD)/soutia.osdi rtl layout
+model: $(MODEL_BUILD)/soutia.osdi rtl-netlists layout
 	$(SIGNOFF) sim $(MODEL_CONFIG) model --corner typ

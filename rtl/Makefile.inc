@@ -10,10 +10,13 @@ RTL_NEED_FLOW    = $(if $(FLOW_HOME),,$(error FLOW_HOME is not set))
 # The kit's cell models use edge-sensitive ifnone paths, which Icarus only warns about.
 RTL_IVERILOG_NOISE := ifnone with an edge-sensitive path is not supported
 
-.PHONY: rtl rtl-sim rtl-gate-sim rtl-cells
+.PHONY: rtl rtl-netlists rtl-sim rtl-gate-sim rtl-cells rtl-bench
+
+# EVERY LOGIC CHECK
+rtl: rtl-netlists rtl-sim rtl-gate-sim rtl-cells rtl-bench
 
 # SYNTHESIS, FLOW AND NETLIST
-rtl: $(RTL_BUILD)/soutia_seq.v $(RTL_BUILD)/soutia_seq_routed.v $(RTL_BUILD)/soutia_seq.spice
+rtl-netlists: $(RTL_BUILD)/soutia_seq.v $(RTL_BUILD)/soutia_seq_routed.v $(RTL_BUILD)/soutia_seq.spice
 
 $(RTL_BUILD)/soutia_seq.v $(RTL_BUILD)/soutia_seq.json &: rtl/soutia_seq.sv rtl/synth.tcl
 	$(RTL_NEED_PDK)
@@ -72,3 +75,10 @@ rtl-cells: $(RTL_BUILD)/soutia_seq.spice benches/seq_cells.sp
 	cd $(RTL_BUILD) && ngspice -b seq_cells.sp > seq_cells.log 2>&1; \
 	    status=$$?; grep -E '^RESULT|analysis time|rror|too small' seq_cells.log; test $$status -eq 0
 	awk -f benches/seq_cells.awk $(RTL_BUILD)/seq_cells.log
+
+# BENCH AROUND THE MODEL AND RESET TEST
+# The same runner as the rtl command bench of signoff/soutia.toml, here failing on
+# any failed check or unknown output.
+rtl-bench: $(RTL_BUILD)/soutia_seq_routed.v
+	$(RTL_NEED_PDK)
+	python3 -m soutia.rtlbench --work $(RTL_BUILD)/bench --must-pass
