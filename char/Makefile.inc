@@ -6,7 +6,7 @@ MC_RECORD  ?= doc/montecarlo.md
 .PHONY: corners mc
 
 # EVERY BENCH AT EVERY CORNER AND CROSSING
-corners: rtl layout
+corners: rtl-netlists layout
 	start=$$(date +%s); $(SIGNOFF) run char/corners.toml --only spec -j $(CHAR_JOBS); \
 	    status=$$?; cat build/signoff/soutia-corners/spec/table.md; \
 	    $(PYTHON) -m soutia.corners --status $$status --seconds $$(( $$(date +%s) - start )) \
@@ -14,6 +14,15 @@ corners: rtl layout
 	    exit $$status
 
 # MONTE CARLO OF THE WAKE
-mc: rtl layout
+mc: rtl-netlists layout
 	$(PYTHON) -m soutia.montecarlo --vdd $(VDD) --samples $(MC_SAMPLES) --jobs $(CHAR_JOBS) \
 	    --signoff $(SIGNOFF) --record $(MC_RECORD)
+
+# PD PULSES WITH READY HIGH
+GLITCH_HEIGHTS ?= 0.6,0.65,0.7,0.8,1
+GLITCH_WIDTHS  ?= 1p,0.3n,0.6n,1n,2n,20n
+
+.PHONY: glitch
+glitch: rtl-netlists layout
+	$(SIGNOFF) sim char/glitch.toml glitch --corner typ,slow_cold,fast_hot \
+	    --at pulse_height=$(GLITCH_HEIGHTS) --at pulse_width=$(GLITCH_WIDTHS) -j $(CHAR_JOBS)

@@ -162,10 +162,16 @@ it. Where a case was simulated here, the run is named.
      - A partial-swing PD pulse can disturb the bias while the count, the clamp and
        READY stay as they were.
      - serious
-     - Not built yet, listed in signoff/pending. The bias, the clamp and the counter
-       are to act on one PD decision.
-     - Short and partial-swing PD pulses in the sequencer's bench and the wake bench,
-       not built yet.
+     - PD enters through a Schmitt input (soutia_pdin, thresholds 0.65 to 0.82 V
+       rising and 0.38 to 0.56 V falling over the corners), so every PD decision is
+       a full swing. READY is gated by that decision and falls at once. The bias,
+       the clamp and the counter act on it two kit delay cells later, so READY is low
+       before the output moves. A skewed receiver in the bias alone was tried first
+       and missed the sleep-entry charge row (doc/failures.rst).
+     - The project's row ready_over_glitches on the wake bench (pulses of 0.5, 0.6
+       and 0.7 VDD and a full-swing 3 ns pulse, every corner), the sequencer's bench
+       around the model (rtl.failures), and make glitch outside CI (single pulses of
+       several heights and widths at typ, slow_cold and fast_hot).
    * - R4-1
      - A switch from M6's gate to the mirror diode leaves the wake kick near 55 uA,
        since the joined node still charges from the tail alone.

@@ -230,3 +230,58 @@ LVS match (`signoff run signoff/soutia_core.toml --only drc,lvs`):
 - The PCells draw no gate contact, and Cnt.j forbids one over the active area, so
   the script draws its own gate heads outside it. ntap1 also draws a buried N layer,
   which sets the 4 um gap between the pair's well and the VDD well (NBL.d).
+
+READY over a disturbed output after a PD pulse
+----------------------------------------------
+
+PD comes from elsewhere on the chip. In the first cut it reached the sequencer's
+input inverter directly, and that inverter's output drove bias_en and every flop's
+reset. A pulse that stopped part way up the supply left bias_en part way down. The
+bias's pull-up and switch respond from about 0.8 V, while the flops reset only below
+0.53 to 0.65 V (a slow ramp of RESET_B on one sg13g2_dfrbpq_1 at each corner). Single
+pulses of 2 ns on the wake deck at typ, after READY, showed it. A pulse of 0.66 V
+moved BP by 7.2 mV and VOUT by 2.3% with READY high. A pulse of 0.62 V lasting 20 ns
+moved VOUT by 14.6% before READY fell.
+
+Three attempts were run.
+
+- A skewed receiver in soutia_bias (NMOS 4u/0.13u against PMOS 0.3u/4u) switched the
+  bias only below 0.25 to 0.43 V, under the flops' threshold at every corner. It
+  needs about 3 ns to switch, so at sleep entry the OUT-to-IIN gate closed before the
+  OUT-to-VREF gate. OUT then charged IIN's 2 pF before both went to VREF, and the wake
+  bench printed qref_sleep_pc of 1.03 pC at slow_hot against the 1 pC row. Dropped.
+- A Schmitt input (soutia_pdin) in front of the sequencer, so that every PD decision
+  is a full swing. Partial pulses below the Schmitt's rising threshold then moved
+  nothing, and every pulse above it reset the count. But READY fell in the same
+  nanosecond as the clamp and the sleep line started to move VOUT, and single-pulse
+  runs at typ printed 10.8% of output error at time points where READY was still
+  above VDD/2.
+- Kept: the Schmitt input, with READY gated by the decision itself and the bias, the
+  clamp and the counter acting on it two kit delay cells (sg13g2_dlygate4sd3_1) later
+  on a falling edge. READY is then low before anything analog moves. The stock flow
+  removed the two delay cells as buffers until they were marked dont_touch in
+  flow/keep_delays.tcl.
+
+The wake bench now applies pulses of 0.5, 0.6 and 0.7 VDD and a full-swing pulse of
+3 ns with READY high and 4 uA flowing, and the project's row ready_over_glitches
+holds the output error while READY is high to 1%. At 3fc96af it printed 0.07 to
+0.38% at the four corners (`signoff sim` of the wake bench at every corner); the
+largest value is the 4 uA output still settling when the first pulse arrives.
+
+Operating point with the Schmitt input
+--------------------------------------
+
+With soutia_pdin and the routed sequencer in the macro, the wake deck at slow_cold
+stopped at its first operating point ("Transient op failed, timestep too small")
+after the first plain Newton solve and both gmin steppings. The same deck with
+`.option noopiter`, which goes straight to gmin stepping, found the sleep state, as
+in the Monte Carlo bench. The wake and supply benches carry the option.
+
+Setup slack of the PD path to READY
+-----------------------------------
+
+Once READY was gated by the PD decision, the flow bench printed a setup slack of
+-50.3 ns. The path from PD to READY had the tenth-of-a-period bound of every PD path
+and also READY's output delay of half a period, which is meant for its flop. The
+constraint file now bounds PD to READY by both together, and the bench printed
+10.2 ns.

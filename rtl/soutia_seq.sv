@@ -63,6 +63,8 @@ module soutia_seq (
         end
 
     assign clamp_en = ~open;
-    assign READY    = ready & awake;
+    // READY also waits for the delayed decision, so that a PD pulse about as long as
+    // the delay cannot raise it again before the flops' reset has acted.
+    assign READY    = ready & awake & awake_delayed[1];
 
 endmodule
