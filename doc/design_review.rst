@@ -166,7 +166,9 @@ it. Where a case was simulated here, the run is named.
        rising and 0.38 to 0.56 V falling over the corners), so every PD decision is
        a full swing. READY is gated by that decision and falls at once. The bias,
        the clamp and the counter act on it two kit delay cells later, so READY is low
-       before the output moves. A skewed receiver in the bias alone was tried first
+       before the output moves. While READY's flop is set it holds the bias on and
+       the clamp open, so a pulse that resets only some flops cannot move the output
+       under a high READY. A skewed receiver in the bias alone was tried first
        and missed the sleep-entry charge row (doc/failures.rst).
      - The project's row ready_over_glitches on the wake bench (pulses of 0.5, 0.6
        and 0.7 VDD and a full-swing 3 ns pulse, every corner), the sequencer's bench

@@ -262,6 +262,24 @@ Three attempts were run.
   removed the two delay cells as buffers until they were marked dont_touch in
   flow/keep_delays.tcl.
 
+- Mended after the first run of make glitch (single pulses of 0.55 to 1 VDD, 1 ps to
+  20 ns flat, at typ, slow_cold and fast_hot, commit 3fc96af). A full-swing pulse of
+  2 ns at typ lowered the decision for 0.8 ns, about the length of the two delay
+  cells, so the delayed decision fell for only 0.3 ns. READY, gated by the decision
+  alone, rose again for 0.2 ns before the flops' reset acted, while the short dip of
+  bias_en had moved VOUT by 1.5%, and the run printed ready_off_pct of 2.98. The
+  other 53 runs printed at most 0.0033%. READY now also waits for the delayed
+  decision, so it stays low until the delay after PD falls again.
+- Mended after the second run of make glitch (0.6 to 1 VDD, 1 ps to 20 ns, the
+  three corners, commit eda4ff4). At slow_cold, pulses of 0.8 VDD for 0.6 ns and of
+  VDD for 0.3 ns left a runt on the delayed decision that reset the clamp's flop
+  and not READY's. The clamp closed under a high READY (ready_off_pct of 100.9) and
+  stayed closed, since the counter holds once READY is set. The other 88 runs
+  printed at most 0.0033%. The flop behind READY now holds the bias on and the
+  clamp open while it is set, and READY is set only with the clamp's flop set. A
+  partial reset then either leaves the output alone under READY or clears READY
+  and runs the count again.
+
 The wake bench now applies pulses of 0.5, 0.6 and 0.7 VDD and a full-swing pulse of
 3 ns with READY high and 4 uA flowing, and the project's row ready_over_glitches
 holds the output error while READY is high to 1%. At 3fc96af it printed 0.07 to

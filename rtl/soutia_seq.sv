@@ -28,7 +28,6 @@ module soutia_seq (
     sg13g2_dlygate4sd3_1 decision_delay_2 (.X(awake_delayed[1]), .A(awake_delayed[0]));
 
     assign enabled = awake | awake_delayed[1];
-    assign bias_en = enabled;
 
     // CLOCK GATE
     // Closed again once READY is set, since nothing changes until the next sleep.
@@ -59,12 +58,17 @@ module soutia_seq (
             ready <= 1'b0;
         end else begin
             if (count == 4'd1)  open  <= 1'b1;
-            if (count == 4'd13) ready <= 1'b1;
+            if (count == 4'd13 && open) ready <= 1'b1;
         end
 
-    assign clamp_en = ~open;
-    // READY also waits for the delayed decision, so that a PD pulse about as long as
-    // the delay cannot raise it again before the flops' reset has acted.
+    // ANALOG LINES AND READY
+    // A PD pulse about as long as the delay leaves only a runt on enabled, which can
+    // reset some flops and not others. While ready is set it holds the bias on and
+    // the clamp open, so no partial reset can move the output under a high READY.
+    // READY also waits for the delayed decision, so that it cannot rise again before
+    // the flops' reset has acted.
+    assign bias_en  = enabled | ready;
+    assign clamp_en = ~(open | ready);
     assign READY    = ready & awake & awake_delayed[1];
 
 endmodule

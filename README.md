@@ -9,8 +9,11 @@ cycles, so that the output is settled when the LED pulse arrives.
 
 The analog core (amplifier, feedback network and clamp) is drawn: layout/soutia_core.py
 places the kit's devices with klayout.db, DRC and LVS are clean, and every row runs on
-its C-only extraction. The bias block and the sequencer are not drawn yet and run from
-their netlists, the sequencer as synthesised sg13g2 cells on the kit's transistors.
+its C-only extraction. The bias block and the PD input are not drawn yet and run from
+their netlists. The sequencer goes through the kit's stock OpenROAD flow (flow/), and
+its routed netlist, clock-tree buffers included, runs on the kit's cell transistors.
+A Verilog-A model of the analog part (model/soutia.va) is fitted at each corner from
+block simulations of the extracted core and carries the sequencer's own bench.
 
 ## Block diagram
 
@@ -18,10 +21,12 @@ their netlists, the sequencer as synthesised sg13g2 cells on the kit's transisto
                         VDD
                          |
   IBIAS --------[ soutia_bias ]------- BP, sleep -------------+
-                     ^ bias_en                                |
-  PD, CLK --[ soutia_seq ]-- clamp_en -----------------+      |
-                     |                                 v      v
-                     +-- READY         +--- soutia_core, drawn ----------------+
+                            ^ bias_en                         |
+                            |                                 |
+  PD --[ soutia_pdin ]--[ soutia_seq ]-- clamp_en -----+      |
+  CLK ----------------------^     |                    |      |
+                                  +-- READY            v      v
+                                       +--- soutia_core, drawn ----------------+
                                        |        +---- Rf || Cf ----+           |
                                        |        |                  |           |
   IIN ---------------------------------|--------+--- INN           |           |
@@ -42,7 +47,8 @@ their netlists, the sequencer as synthesised sg13g2 cells on the kit's transisto
 | soutia_core | circuits/soutia_core.spice, layout/soutia_core.py | amplifier, feedback and clamp, with OUT and FB as separate pins; drawn |
 | soutia_bias | circuits/soutia_bias.spice | PMOS mirror from IBIAS, power-down switches, sleep line |
 | soutia_afe | circuits/soutia_afe.spice | core and bias, OUT and FB joined |
-| soutia_seq | rtl/soutia_seq.sv | wake sequencer, synthesised to sg13g2 cells |
+| soutia_pdin | circuits/soutia_pdin.spice | Schmitt input on PD, so that the sequencer and the bias act on one full-swing decision |
+| soutia_seq | rtl/soutia_seq.sv, flow/ | wake sequencer, routed by the stock OpenROAD flow into sg13g2 cells |
 | soutia | circuits/soutia.spice | the macro |
 
 ## Results
@@ -94,9 +100,9 @@ printed figures.
 | VREF | input | 0.45 V reference. While clamped at wake it carries at most 4.1 uA; at sleep entry OUT and the ADC load return at most 0.84 pC into it, as a pulse of 134 uA for 10 ns at typ and 70 uA for 18 ns at slow_cold (doc/wake_waveforms.md). Asleep it carries the photocurrent |
 | VOUT | output | VREF plus 100 kOhm times the photocurrent, drives the ADC's 1 pF sampling load |
 | IBIAS | input | 10 uA drawn out of the macro by an NMOS mirror, stopped in power-down. At wake the source takes a pulse of 165 uA at typ and 100 uA at slow_cold, 0.09 pC over about 19 ns, as BP joins it (doc/wake_waveforms.md) |
-| PD | input | power-down, active high, asynchronous. It must be high while VDD comes up |
+| PD | input | power-down, active high, asynchronous, through a Schmitt input (0.65 to 0.82 V rising, 0.38 to 0.56 V falling over the corners). It must be high while VDD comes up. A pulse that crosses the rising threshold restarts the wake, and READY falls before the output moves |
 | CLK | input | 8 MHz wake clock, may run in power-down |
-| READY | output | rises on the 16th rising CLK edge after PD falls (17th where PD falls near an edge) |
+| READY | output | rises on the 16th rising CLK edge after PD falls (17th where PD falls near an edge), falls at once when PD rises |
 
 The clamp opens on the 4th rising CLK edge after PD falls.
 
@@ -104,28 +110,35 @@ The clamp opens on the 4th rising CLK edge after PD falls.
 
 ```
 make typ     # the whole macro on transistors at typical, the wake bench's figures
-make check   # builds from source, runs pytest, the logic benches and signoff run
+make check   # builds from source, runs pytest, the logic checks and signoff run
 ```
 
-Other targets:
+Every target below runs on a clean clone. Those that simulate build what they need
+first (the sequencer's netlists and the drawn core).
 
-| Target | What it does |
+| Target | What it does and prints |
 |---|---|
-| `make layout` | draws soutia_core into build/layout/soutia_core.gds and runs layout/check_rules.py on it (LU.b and the wide-line spacing rules) |
+| `make typ` | `signoff sim signoff/soutia.toml wake --corner typ`: the wake bench's figures (clamp and READY timing, settling at READY, output at 2 and 4 uA, VREF current and charge, the output error over PD pulses) and its rows |
+| `make corners` | every bench at every corner and at three crossings, from char/corners.toml, outside CI; prints signoff's table and writes doc/corners.md |
+| `make mc VDD=1.08` | the whole macro's wake with mismatch, 100 dies at slow_cold and at slow_hot, outside CI; prints the yield with its 95% bound and the offset's mean and 3 sigma, and writes doc/montecarlo.md. CHAR_JOBS sets the simulations run at once |
+| `make size` | the sizing procedure; prints each hand figure beside the simulated one at typ, slow_cold and slow_hot, and the device sizes |
+| `make layout` | draws soutia_core into build/layout/soutia_core.gds and runs layout/check_rules.py on it (LU.b and the wide-line spacing rules); prints each rule's violations |
 | `make pex` | the core's C-only extraction, `signoff extract signoff/soutia_core.toml soutia_core` |
+| `make model` | compiles model/soutia.va with OpenVAF into build/model/ and runs the model bench at typ: the fitted parameters, both bandwidths, bw_err_pct and both run times |
+| `make rtl` | builds the sequencer's netlists (`make rtl-netlists`: Yosys, the OpenROAD flow into build/flow/ and the transistor netlist) and runs every logic check: the Icarus bench on the RTL and both netlists, the check on the cells' transistors, and the bench around the model with the reset test; prints the counts of passed checks, failures and unknown outputs |
+| `make datasheet` | doc/datasheet.md and its plots from the last `signoff run signoff/soutia.toml` and doc/montecarlo.md; runs the overload, pdcap and track benches of char/datasheet.toml at every corner first |
+| `make glitch` | single PD pulses of several heights and widths with READY high, at typ, slow_cold and fast_hot, from char/glitch.toml, outside CI; prints each run's figures |
 | `make layout-plot` | the layout picture in doc/ |
-| `make corners` | every bench at every corner and at three crossings, from char/corners.toml, outside CI; writes doc/corners.md. It exits 1 while the model, sequencer-bench and flow rows are not built |
-| `make mc VDD=1.08` | the whole macro's wake with mismatch, 100 dies at slow_cold and at slow_hot, outside CI; writes doc/montecarlo.md. Set CHAR_JOBS to the simulations run at once |
-| `make size` | the sizing procedure; prints each hand figure beside the simulated one at typ, slow_cold and slow_hot. Its wire loads are estimates at the top level only, not the extraction |
-| `make rtl`, `make rtl-sim` | synthesises the sequencer with Yosys into build/rtl/, and runs its Icarus bench |
 
-The project needs `signoff`, the sign-off command, on PATH, with ngspice, KLayout,
-Yosys, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`; the Python packages are
-in requirements.txt, which .ci/run installs into a fresh virtual environment in
-build/venv. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
-that failed is on the list of open items, signoff/pending, which CI prints.
-signoff/soutia_core.toml signs off the drawn core alone (DRC, LVS, its phase margin at
-typ, slow_cold and fast_hot, and a planted layout slip), signoff/soutia.toml the macro.
+The project needs `signoff`, the sign-off command, on PATH, with ngspice, OpenVAF,
+KLayout, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
+and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are in requirements.txt
+(matplotlib for the datasheet's plots), which .ci/run installs into a fresh virtual
+environment in build/venv. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that all that failed is on the list of open items, signoff/pending, which
+CI prints. signoff/soutia_core.toml signs off the drawn core alone (DRC, LVS, its
+phase margin at typ, slow_cold and fast_hot, and a planted layout slip),
+signoff/soutia.toml the macro.
 
 ## Benches
 
@@ -134,30 +147,35 @@ Each bench is a plain ngspice deck in benches/, and the fixture that they share
 benches/fixture.sp. The small-signal benches simulate soutia_afe (stab: soutia_core
 with soutia_bias and the same loads, its Tian probe between OUT and FB) with bias_en
 and clamp_en held by kit inverters, and print no figure unless the clamp is off and the
-bias on. wake and supply run the whole macro with the synthesised sequencer on the
-kit's cell transistors; CLK is two pulse sources in series, each with half of every
-edge (doc/failures.rst, "Timestep too small at clock edges").
+bias on. wake and supply run the whole macro, the Schmitt input and the routed
+sequencer included, on transistors. CLK is two pulse sources in series, each with half
+of every edge (doc/failures.rst, "Timestep too small at clock edges"). The wake bench
+also applies PD pulses of 0.5, 0.6 and 0.7 VDD and a full-swing pulse of 3 ns with
+READY high, and prints the largest output error while READY is high.
 
-Run times of one run at typ on the extracted core, one ngspice thread, measured on
-2026-12-25 with `signoff sim signoff/soutia.toml BENCH --corner typ --samples 0` (wake
-and supply without the flag, as they have no mismatch rows), while seven Monte Carlo
-runs shared the 8 cores:
+Three benches are commands rather than decks:
 
-| Bench | Analysis | Wall time |
-|---|---|---|
-| ac | AC of soutia_afe | 1.8 s |
-| stab | Tian probe, two AC runs | 1.9 s |
-| noise | .noise of soutia_afe | 1.9 s |
-| offset | one operating point a mismatch sample | 1.6 s |
-| lin | DC sweep of 0 to 4 uA | 1.9 s |
-| wake | 6 us transient of the macro | 55 s |
-| supply | 3.85 us transient of the macro and a second sequencer | 79 s |
+- model (model/fit.py) simulates the extracted core and the bias at the corner it is
+  given (open loop broken between OUT and FB, the feedback admittance, noise and
+  offset), fits the Verilog-A model's parameters, and runs the ac bench's fixture on
+  the model and on the transistors. It prints the fitted parameters, both bandwidths,
+  bw_err_pct and both run times.
+- rtl (soutia/rtlbench.py) runs the sequencer in Icarus through ngspice's d_cosim
+  around the Verilog-A model and the Schmitt input (benches/seq_model.sp: two wakes, a
+  clock that stops, full-swing and partial PD pulses; clamp and READY edges, and the
+  output within 1% whenever READY is high), and the reset test
+  (benches/soutia_seq_reset_tb.sv, PD high from power-up, on the RTL and the routed
+  netlist). It prints failures and reset_unknowns.
+- flow (soutia/flowcheck.py) runs flow/run.sh, the stock OpenROAD flow, in its own
+  folder, takes the detailed router's violation count, and times the routed design
+  with its parasitics at the slow and the fast corner, one corner a session, with 5%
+  early and late derates.
 
-The supply bench carries a second copy of the sequencer on its own supply to give
-the sequencer's share, and the logic dominates the device evaluation time, so it is
-the slowest bench although its transient is the shorter one. The whole of .ci/run on a
-clean clone with an empty HOME, pytest and both sign-off runs on 8 cores included, took
-210 s at commit 94add7c on 2026-12-25.
+Run times of one run at typ, one ngspice thread, while other simulations shared the
+8 cores (`signoff sim` of each bench on 2026-12-25): ac, stab, noise, offset and lin
+about 2 s each, wake 88 s, supply 99 s, model about 5 s, rtl 4 s, flow about 50 s.
+The supply bench carries a second copy of the sequencer on its own supply to give the
+sequencer's share, and the logic dominates the device evaluation time.
 
 ## Sizing
 
@@ -167,7 +185,11 @@ NumPy. pygmid was not used. Its wire loads are estimates at the macro's top leve
 does not read the extraction. The procedure keeps the classic rules (Cc above 0.22 of
 the load, gm6 at least 10 gm1, mirror pole above 10 GB) with the load taken inside
 the loop, phase margin computed from A(s) beta(s) with p2 of at least 4 fc, a
-long-channel input pair and the kit's mismatch coefficients.
+long-channel input pair and the kit's mismatch coefficients. The procedure and its report are in
+soutia/size.py, the loop model in soutia/loop.py, the simulations in soutia/sizesim.py
+with their decks benches/size_*.sp on the shared fixture, and the circuit and mismatch
+readers in soutia/netlist.py. The simulated currents include the bench mirror's error
+(10.5 uA out of IBIAS at typ).
 
 ## Documents
 
@@ -178,5 +200,7 @@ long-channel input pair and the kit's mismatch coefficients.
 - doc/corners.md: every row at every corner and crossing, from make corners.
 - doc/montecarlo.md: yield, offset and worst dies of the wake with mismatch, from
   make mc.
+- doc/datasheet.md: the datasheet, generated by make datasheet from the sign-off run
+  and make mc's record, with its plots.
 - doc/wake_waveforms.md: supply, reference and output waveforms through the wake and
   sleep entry at typ and slow_cold.

@@ -63,7 +63,11 @@ and PD rises at 6 us.
 - **The clock gate stays open while awake.** The sequencer's flops are clocked on
   every edge after READY, which costs 1.3 to 1.5 uA of the active current (about 2%).
   Closing the gate with READY would save it; it belongs with the sequencer's
-  self-checking bench, which must then show that READY and clamp_en hold.
+  self-checking bench, which must then show that READY and clamp_en hold. Since
+  commit 3fc96af the gate closes with READY. The transistor check of make rtl then
+  measured 0.12 uA for the routed sequencer after READY (idd_awake_ua, against
+  2.02 uA before), and the bench around the model checks that READY and clamp_en
+  hold.
 - **A short sleep does not upset the next wake.** The tail and n1 decay slowly after
   sleep entry (the tail is still at 0.60 to 0.69 V 0.4 us later), so a wake soon after
   sleep starts from another state than the bench's. A second wake 0.7 us or 1.5 us
