@@ -29,15 +29,7 @@ class FitError(ValueError):
 # INPUT CHECKS
 
 def _vector(values, name, complex_values=False):
-    try:
-        array = np.asarray(values, dtype=complex if complex_values else float)
-    except (TypeError, ValueError) as error:
-        raise FitError(f"{name} is not numeric") from error
-    if array.ndim != 1 or array.size < 3:
-        raise FitError(f"{name} needs at least three points")
-    if not np.all(np.isfinite(array)):
-        raise FitError(f"{name} holds NaN or infinity")
-    return array
+    return measure.vector(values, name, complex_values, minimum=3, error=FitError)
 
 
 def _frequency(freq, values, name, complex_values=False):

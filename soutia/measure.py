@@ -7,20 +7,21 @@ class MeasureError(ValueError):
 
 # INPUT CHECKS
 
-def _vector(values, name, complex_values=False):
+def vector(values, name, complex_values=False, minimum=2, error=None):
+    error = error or MeasureError
     try:
         array = np.asarray(values, dtype=complex if complex_values else float)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"{name} is not numeric") from error
-    if array.ndim != 1 or array.size < 2:
-        raise MeasureError(f"{name} needs at least two points")
+    except (TypeError, ValueError) as cause:
+        raise error(f"{name} is not numeric") from cause
+    if array.ndim != 1 or array.size < minimum:
+        raise error(f"{name} needs at least {minimum} points")
     if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{name} holds NaN or infinity")
+        raise error(f"{name} holds NaN or infinity")
     return array
 
 
 def _frequency(freq):
-    freq = _vector(freq, "frequency")
+    freq = vector(freq, "frequency")
     if np.any(freq <= 0):
         raise MeasureError("frequency must be positive")
     if np.any(np.diff(freq) <= 0):
@@ -47,7 +48,7 @@ def crossing_frequency(freq, values, level):
     The crossing is interpolated linearly in the values against log frequency.
     """
     freq = _frequency(freq)
-    values = _vector(values, "values")
+    values = vector(values, "values")
     _same_length(freq, values)
     if values[0] < level:
         raise MeasureError("values start below the level")
@@ -62,7 +63,7 @@ def bandwidth(freq, magnitude, reference=None):
 
     The reference is the value at the lowest frequency unless given.
     """
-    magnitude = _vector(magnitude, "magnitude")
+    magnitude = vector(magnitude, "magnitude")
     if np.any(magnitude <= 0):
         raise MeasureError("magnitude must be positive")
     if reference is None:
@@ -84,7 +85,7 @@ def phase_margin(freq, loop):
     crossing with the smallest margin is returned.
     """
     freq = _frequency(freq)
-    loop = _vector(loop, "loop gain", complex_values=True)
+    loop = vector(loop, "loop gain", complex_values=True)
     _same_length(freq, loop)
     magnitude = np.abs(loop)
     if np.any(magnitude == 0):
@@ -118,8 +119,8 @@ def tian_loop_gain(voltage_ratio, current_ratio):
     driven, current_ratio is -i(driver)/i(load) with the shunt source driven,
     both currents taken in the direction of the loop.
     """
-    tv = _vector(voltage_ratio, "voltage ratio", complex_values=True)
-    ti = _vector(current_ratio, "current ratio", complex_values=True)
+    tv = vector(voltage_ratio, "voltage ratio", complex_values=True)
+    ti = vector(current_ratio, "current ratio", complex_values=True)
     _same_length(tv, ti)
     denominator = tv + ti + 2
     if np.any(denominator == 0):
@@ -134,8 +135,8 @@ def settling_error(time, signal, at, baseline, final=None):
 
     The settled value is the last sample unless given.
     """
-    time = _vector(time, "time")
-    signal = _vector(signal, "signal")
+    time = vector(time, "time")
+    signal = vector(signal, "signal")
     _same_length(time, signal)
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time must rise strictly")
@@ -161,7 +162,7 @@ def integrated_noise(freq, density, low, high):
     for white and 1/f noise on log-spaced points.
     """
     freq = _frequency(freq)
-    density = _vector(density, "density")
+    density = vector(density, "density")
     _same_length(freq, density)
     if np.any(density < 0):
         raise MeasureError("density must not be negative")
@@ -195,8 +196,8 @@ def lookup(x, y, at, log_x=False):
 
     Nothing is extrapolated: a point outside the table raises.
     """
-    x = _vector(x, "table x")
-    y = _vector(y, "table y")
+    x = vector(x, "table x")
+    y = vector(y, "table y")
     _same_length(x, y)
     if not np.isfinite(at):
         raise MeasureError("lookup point is not finite")
@@ -222,8 +223,8 @@ def gm_id_lookup(gm_id, column, target):
     its peak) is used, since deep in weak inversion the curve is flat and
     gives no unique answer.
     """
-    gm_id = _vector(gm_id, "gm/ID")
-    column = _vector(column, "table column")
+    gm_id = vector(gm_id, "gm/ID")
+    column = vector(column, "table column")
     _same_length(gm_id, column)
     peak = int(np.argmax(gm_id))
     falling = gm_id[peak:]
