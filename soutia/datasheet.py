@@ -23,6 +23,11 @@ MONTE_CARLO_VDD = 1.08
 PLOTS = "build/datasheet/plots.json"
 LIMITS_RUN = "build/datasheet/limits"
 LIMIT_BENCHES = ("overload", "pdcap", "track")
+# Command benches that simulate no analog cell
+LOGIC_BENCHES = {
+    "rtl": "RTL and routed netlist in Icarus, with the Verilog-A model in ngspice",
+    "flow": "routed sequencer, timed in OpenROAD",
+}
 MACRO = "circuits/soutia.spice"
 LAYOUT = "build/layout/soutia_core.gds"
 LAYOUT_PICTURE = "doc/soutia_core_layout.png"
@@ -640,7 +645,11 @@ def gather(run, config_path, record_path, plots_path, limits_run, limits_command
         if table_row.worst is None:
             not_measured.append((row, pending.get(row.name) or "no reason recorded"))
             continue
-        results.append(Result(row, table_row, describe_netlists(bench_netlists(run, row.bench, config.cells))))
+        if row.bench in LOGIC_BENCHES:
+            netlists = LOGIC_BENCHES[row.bench]
+        else:
+            netlists = describe_netlists(bench_netlists(run, row.bench, config.cells))
+        results.append(Result(row, table_row, netlists))
 
     wake_names = ["clamp_after_ns", "ready_after_ns"]
     timing = bench_figures(run, "wake", corners, wake_names)
@@ -969,7 +978,10 @@ def curve_lines(data):
         "",
         paragraph(
             f"Wake at every corner against the time from PD falling, {rerun('wake')}. The photocurrent is "
-            f"2 uA at wake and 4 uA later, and PD rises again {sleep_after.pop()} us after it fell."),
+            f"2 uA at wake and 4 uA later. With READY high the bench applies PD pulses of 0.5, 0.6 and 0.7 VDD and "
+            "a full-swing pulse of 3 ns. READY falls at once on each pulse that crosses the Schmitt input's "
+            "threshold, and the wake starts again. "
+            f"PD rises for sleep {sleep_after.pop()} us after it first fell."),
         "",
         f"![soutia_core as drawn]({Path(LAYOUT_PICTURE).name})",
         "",

@@ -160,8 +160,26 @@ def rising_edges(time, signal, level, start, end):
         count += 1
 
 
+def strictly_rising(columns):
+    """The waveform without the repeated time points that ngspice writes at breakpoints, keeping the later."""
+    time = np.asarray(columns["scale"], dtype=float)
+    keep = np.append(np.diff(time) > 0, True)
+    return {name: np.asarray(values)[keep] for name, values in columns.items()}
+
+
+def last_rising(time, signal, level):
+    """The last rising crossing of the level, such as sleep entry after PD pulses."""
+    moment = crossing_time(time, signal, level, True)
+    while True:
+        try:
+            moment = crossing_time(time, signal, level, True, after=moment)
+        except DatasheetError:
+            return moment
+
+
 def wake_events(columns):
     """bias_en delay and the CLK edges that release the clamp and raise READY, counted from PD falling."""
+    columns = strictly_rising(columns)
     time = columns["scale"]
     half = float(np.max(columns["v(pd)"])) / 2
     if half <= 0:
@@ -171,7 +189,7 @@ def wake_events(columns):
     clamp_open = crossing_time(time, columns["v(xdut.clamp_en)"], half, rising=False, after=pd_fall)
     ready = crossing_time(time, columns["v(ready)"], half, rising=True, after=pd_fall)
     first_edge = crossing_time(time, columns["v(clk)"], half, rising=True, after=pd_fall)
-    pd_rise = crossing_time(time, columns["v(pd)"], half, rising=True, after=ready)
+    pd_rise = last_rising(time, columns["v(pd)"], half)
     return {
         "bias_after_ns": (bias_on - pd_fall) * 1e9,
         "first_edge_after_ns": (first_edge - pd_fall) * 1e9,

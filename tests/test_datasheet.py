@@ -272,3 +272,18 @@ def test_generating_command_names_what_ran():
         "make datasheet DATASHEET_RUN=build/other"
     assert command(["--limits", "build/trial", "--limits-command", "signoff sim c"]) == \
         "python3 -m soutia.datasheet --limits build/trial --limits-command 'signoff sim c'"
+
+
+def test_repeated_time_points_keep_the_later_value():
+    columns = {"scale": [0.0, 1.0, 1.0, 2.0], "v(pd)": [0.0, 0.2, 0.4, 0.6]}
+    kept = plots.strictly_rising(columns)
+    assert list(kept["scale"]) == [0.0, 1.0, 2.0]
+    assert list(kept["v(pd)"]) == [0.0, 0.4, 0.6]
+
+
+def test_sleep_entry_is_the_last_rise_after_pulses():
+    time = [0, 1, 2, 3, 4, 5, 6, 7]
+    pd = [1, 0, 1, 0, 0, 1, 0, 1]
+    assert plots.last_rising(time, pd, 0.5) == 6.5
+    with pytest.raises(plots.DatasheetError):
+        plots.last_rising(time, [1, 1, 1, 1, 1, 1, 1, 1], 0.5)

@@ -53,43 +53,57 @@ block simulations of the extracted core and carries the sequencer's own bench.
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/soutia.toml -j 8` of commit bbd5f89
-on 2026-12-25, which ended SIGNOFF OPEN with only the rows named below the table open.
-Every row runs on the core's C-only extraction (238 fF of wiring), with the bias block
-and the sequencer from their netlists; signoff's status column says "met on the
-schematic" for that reason, as two of the three blocks have no layout. Worst is the worst value over
-the corners that the row names. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss,
+Figures from the sign-off run `signoff run signoff/soutia.toml -j 4` of commit cf6e70b
+on 2026-12-25, which ended SIGNOFF PASS (all 21 rows and the three planted faults).
+Every analog row runs on the core's C-only extraction (238 fF of wiring), with the bias
+block, the Schmitt input and the routed sequencer from their netlists; signoff's status
+column says "met on the schematic" for that reason. Worst is the worst value over the
+corners that the row names. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss,
 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C).
+doc/datasheet.md holds the same run with the wake timing, the operating limits and the
+main curves.
 
 | Row | Limit | Worst | Where | Range over the corners |
 |---|---|---|---|---|
 | transimpedance | 98 to 102 dBOhm | 99.12 dBOhm | fast_hot | 99.12 to 100.85 |
 | bandwidth | at least 1 MHz | 1.52 MHz | slow_hot | 1.52 to 2.30 |
 | noise, 1 kHz to 1 MHz | at most 1.0 nA rms | 0.78 nA | fast_hot | 0.57 to 0.78 |
-| settling at READY, 2 uA | at most 1% | 0.0011% | fast_hot | 0.0003 to 0.0011 |
+| settling at READY, 2 uA | at most 1% | 0.00009% | slow_hot | 0 to 0.00009 |
 | offset, mean and 3 sigma of 30 samples | within 15 mV | 8.70 mV | slow_cold | -7.99 to 8.70 (slow_hot -7.89 to 8.36) |
-| active current | at most 120 uA | 85.3 uA | typ | |
-| power-down current | at most 2 uA | 0.57 uA | fast_hot | sequencer 0.50 uA |
+| active current | at most 120 uA | 84.1 uA | typ | |
+| power-down current | at most 2 uA | 0.69 uA | fast_hot | |
 | phase margin | at least 50 deg | 62.9 deg | fast_hot | 62.9 to 70.5 |
 | output at 4 uA after wake | 0.83 to 0.87 V | 0.847 V | typ | |
 | output above VREF at 2 uA after wake | 158.9 to 251.7 mV | 180.6 mV | fast_hot | 180.6 to 220.6 |
+| model bandwidth against the transistors | at most 10% | 1.16% | fast_hot | 0.65 to 1.16 |
+| sequencer's bench around the model, failures | 0 | 0 | | 34 checks |
+| reset test, unknown outputs | 0 | 0 | | RTL and routed netlist |
+| router violations of the sequencer's flow | 0 | 0 | | |
+| setup slack, slow and fast, 5% derate | at least 0 ns | 10.37 ns | | |
+| hold slack, slow and fast, 5% derate | at least 0 ns | 0.075 ns | | |
 | nonlinearity at 1.08 V (stretch) | at most 1% | 0.0025% | slow_hot | |
 | phase margin, 30 samples at 1.08 V (stretch) | at least 50 deg | 62.3 deg | fast_hot | 62.3 to 70.8 |
 | VREF current in power-down (own row) | at most 1 uA | 0.26 uA | fast_hot | 0.005 to 0.26 |
-| peak VREF current while clamped at wake, 2 uA (own row) | at most 10 uA | 4.10 uA | fast_hot | 3.01 to 4.10; the first cut had 39 to 65 uA |
-| VREF charge at sleep entry, 4 uA (own row) | at most 1 pC | 0.84 pC | slow_hot | 0.66 to 0.84 |
+| peak VREF current while clamped at wake, 2 uA (own row) | at most 10 uA | 4.21 uA | fast_hot | 3.24 to 4.21; the first cut had 39 to 65 uA |
+| VREF charge at sleep entry, 4 uA (own row) | at most 1 pC | 0.86 pC | slow_hot | 0.67 to 0.86 |
+| output error while READY is high over PD pulses (own row) | at most 1% | 0.39% | slow_hot | 0.07 to 0.39 |
 | phase margin of the clamped follower (own row) | at least 50 deg | 56.4 deg | slow_cold | 56.4 to 65.5 |
 
-The model bandwidth, the sequencer's self-checking bench and reset test, and the
-OpenROAD flow rows are not built yet and stand in signoff/pending. The wake bench
-also prints the timing: the clamp opens 385.4 to 385.9 ns and READY rises 1885.4 to
-1885.9 ns after PD falls. make mc at 1.08 V (commit 61676a9) met settling and
-bandwidth in 100 of 100 dies at slow_cold and at slow_hot, a yield of at least 97.05% at
-95% confidence, with the offset's mean and 3 sigma at -7.38 to 7.59 mV (slow_cold) and
--7.28 to 7.27 mV (slow_hot). doc/corners.md holds every row at every corner and at the
-three crossings (make corners), doc/montecarlo.md the yield of 100 dies at each slow
-corner (make mc), and doc/wake_waveforms.md what the wake's waveforms show beyond the
-printed figures.
+The wake takes the clamp off on the 4th and raises READY on the 16th rising CLK edge
+after PD falls at every corner, 385.5 to 386.1 ns and 1885.5 to 1886.2 ns after PD
+falls in the wake bench. signoff/pending is empty.
+
+make mc at 1.08 V on a clean clone of eda4ff4 (4 simulations at once, 2907 s) met
+settling and bandwidth in 100 of 100 dies at slow_cold and at slow_hot, a yield of at
+least 97.05% at 95% confidence, with the offset's mean and 3 sigma at -7.38 to 7.59 mV
+(slow_cold) and -7.28 to 7.27 mV (slow_hot). In circuits and logic, eda4ff4 differs
+from cf6e70b only in how the sequencer handles a PD pulse while READY is high (READY's
+flop holding the bias and the clamp), which the Monte Carlo deck does not apply. make
+corners on a clean clone of 25c6718 met every row at every corner and at the three
+crossings (doc/corners.md). make glitch applies single PD pulses outside CI
+(doc/failures.rst, "READY over a disturbed output after a PD pulse"), and
+doc/wake_waveforms.md records what the wake's waveforms show beyond the printed
+figures.
 
 ## Ports
 
@@ -97,7 +111,7 @@ printed figures.
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 | IIN | input | photodiode cathode, current into the macro; held at VREF by the loop. While clamped at wake it rises up to 0.27 V (typ) and 0.33 V (slow_cold) above VREF for about 100 ns |
-| VREF | input | 0.45 V reference. While clamped at wake it carries at most 4.1 uA; at sleep entry OUT and the ADC load return at most 0.84 pC into it, as a pulse of 134 uA for 10 ns at typ and 70 uA for 18 ns at slow_cold (doc/wake_waveforms.md). Asleep it carries the photocurrent |
+| VREF | input | 0.45 V reference. While clamped at wake it carries at most 4.2 uA; at sleep entry OUT and the ADC load return at most 0.86 pC into it (sign-off run of cf6e70b), which arrived as a pulse of 134 uA for 10 ns at typ and 70 uA for 18 ns at slow_cold in the runs of doc/wake_waveforms.md. Asleep it carries the photocurrent |
 | VOUT | output | VREF plus 100 kOhm times the photocurrent, drives the ADC's 1 pF sampling load |
 | IBIAS | input | 10 uA drawn out of the macro by an NMOS mirror, stopped in power-down. At wake the source takes a pulse of 165 uA at typ and 100 uA at slow_cold, 0.09 pC over about 19 ns, as BP joins it (doc/wake_waveforms.md) |
 | PD | input | power-down, active high, asynchronous, through a Schmitt input (0.65 to 0.82 V rising, 0.38 to 0.56 V falling over the corners). It must be high while VDD comes up. A pulse that crosses the rising threshold restarts the wake, and READY falls before the output moves |
