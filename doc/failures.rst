@@ -280,6 +280,11 @@ Three attempts were run.
   partial reset then either leaves the output alone under READY or clears READY
   and runs the count again.
 
+make glitch at cf6e70b (90 runs: 0.6, 0.65, 0.7, 0.8 and 1 VDD, flat for 1 ps, 0.3,
+0.6, 1, 2 and 20 ns, at typ, slow_cold and fast_hot) printed a largest ready_off_pct
+of 0.000027. 50 pulses restarted the wake, and in the other 40 READY dipped for at
+most 2.3 ns while BP moved by less than 0.1 mV.
+
 The wake bench now applies pulses of 0.5, 0.6 and 0.7 VDD and a full-swing pulse of
 3 ns with READY high and 4 uA flowing, and the project's row ready_over_glitches
 holds the output error while READY is high to 1%. At 3fc96af it printed 0.07 to
