@@ -60,8 +60,10 @@ block, the Schmitt input and the routed sequencer from their netlists; signoff's
 column says "met on the schematic" for that reason. Worst is the worst value over the
 corners that the row names. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss,
 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C).
-doc/datasheet.md holds the same run with the wake timing, the operating limits and the
-main curves.
+The sign-off run of .ci/run on a clean clone of 55c6347 with an empty HOME printed the
+same values.csv, ended SIGNOFF PASS for soutia and for soutia_core, and the whole of
+.ci/run took 387 s. doc/datasheet.md comes from that run, by make datasheet in the same
+clone, with the wake timing, the operating limits and the main curves.
 
 | Row | Limit | Worst | Where | Range over the corners |
 |---|---|---|---|---|
@@ -140,7 +142,7 @@ first (the sequencer's netlists and the drawn core).
 | `make pex` | the core's C-only extraction, `signoff extract signoff/soutia_core.toml soutia_core` |
 | `make model` | compiles model/soutia.va with OpenVAF into build/model/ and runs the model bench at typ: the fitted parameters, both bandwidths, bw_err_pct and both run times |
 | `make rtl` | builds the sequencer's netlists (`make rtl-netlists`: Yosys, the OpenROAD flow into build/flow/ and the transistor netlist) and runs every logic check: the Icarus bench on the RTL and both netlists, the check on the cells' transistors, and the bench around the model with the reset test; prints the counts of passed checks, failures and unknown outputs |
-| `make datasheet` | doc/datasheet.md and its plots from the last `signoff run signoff/soutia.toml` and doc/montecarlo.md; runs the overload, pdcap and track benches of char/datasheet.toml at every corner first |
+| `make datasheet` | doc/datasheet.md and its plots from the last `signoff run signoff/soutia.toml` (as make check leaves it) and from make mc's record and run folder build/mc, and fails with a message where either is missing; runs the overload, pdcap and track benches of char/datasheet.toml at every corner first |
 | `make glitch` | single PD pulses of several heights and widths with READY high, at typ, slow_cold and fast_hot, from char/glitch.toml, outside CI; prints each run's figures |
 | `make layout-plot` | the layout picture in doc/ |
 

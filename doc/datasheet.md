@@ -70,10 +70,10 @@ photocurrent.
 ## Results
 
 The figures below come from the sign-off run `signoff run signoff/soutia.toml`, whose report
-in build/signoff/soutia was written at 2026-12-25 19:45 UTC and ends SIGNOFF PASS. The
+in build/signoff/soutia was written at 2026-12-25 20:12 UTC and ends SIGNOFF PASS. The
 report records neither the command's options nor a commit. The datasheet was generated from
-the work tree at 27f6b7e with uncommitted changes, and every input of the run matches the
-work tree.
+the work tree at 55c6347 with no change to a tracked file, and every input of the run
+matches it.
 
 The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, res wcs, cap wcs),
 slow_hot (ss, 1.08 V, 85 C, res wcs, cap wcs), fast_hot (ff, 1.32 V, 85 C, res bcs, cap
@@ -134,8 +134,8 @@ like stab, soutia_core with soutia_bias) with the bias on and the clamp off, in 
 of the sign-off benches, and prints nothing where its operating point is wrong or a measure
 fails. They have no row, and the sign-off run runs only the benches that a row uses, so make
 datasheet runs them at every corner of the configuration. The runs in
-build/datasheet/limits, made by `signoff sim char/datasheet.toml overload pdcap track -j 3
---out build/datasheet/limits` on the work tree at generation, ended at 2026-12-25 19:50 UTC.
+build/datasheet/limits, made by `signoff sim char/datasheet.toml overload pdcap track -j 6
+--out build/datasheet/limits` on the work tree at generation, ended at 2026-12-25 20:17 UTC.
 In them soutia_core runs from its extraction and soutia_bias from its netlist.
 
 - **Overload.** With 2 uA settled, the photocurrent steps to 40 uA (ten times full scale)
