@@ -72,3 +72,24 @@ and PD rises at 6 us.
   sleep entry (the tail is still at 0.60 to 0.69 V 0.4 us later), so a wake soon after
   sleep starts from another state than the bench's. A second wake 0.7 us or 1.5 us
   after sleep entry settled to 0.0005% or better at READY at both corners.
+
+## PD pulses with READY high
+
+The wake decks of the CI run of 55c6347 (typ and slow_cold) were rerun with the
+supply and reference currents, BP and both amplifier stages saved, from PD falling to
+sleep entry at 7.6 us. The 0.5 and 0.6 VDD pulses move nothing: bias_en, clamp_en and
+READY stay put and VREF carries no current. The 0.7 VDD pulse and the full-swing pulse
+restart the wake.
+
+- **A restart is a short sleep entry.** READY falls first, and then the clamp returns
+  OUT's charge into VREF as a pulse of up to 127 uA (typ) and 63 uA (slow_cold), as at
+  sleep entry.
+- **The restarted follower overshoots more than a first wake.** The bias was off for
+  only a few ns, so the first stage restarts half discharged (n1 down to 0.13 V at typ
+  and 0.17 V at slow_cold). While clamped, VOUT and IIN rise to 0.74 V (typ) and
+  0.84 V (slow_cold), 0.29 and 0.39 V above VREF, for about 100 ns, against 0.27 and
+  0.33 V at a first wake. They are back at VREF about 250 ns before the clamp opens,
+  and READY rises on the 16th edge with the output settled.
+- **Supply current.** Between clock edges the macro draws 76 to 78 uA at typ while
+  awake and 6 uA at most during a restart's sleep. The cells' switching edges reach
+  1.4 mA (typ) and 0.8 mA (slow_cold) for well under a nanosecond.
