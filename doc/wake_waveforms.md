@@ -88,8 +88,10 @@ restart the wake.
   only a few ns, so the first stage restarts half discharged (n1 down to 0.13 V at typ
   and 0.17 V at slow_cold). While clamped, VOUT and IIN rise to 0.74 V (typ) and
   0.84 V (slow_cold), 0.29 and 0.39 V above VREF, for about 100 ns, against 0.27 and
-  0.33 V at a first wake. They are back at VREF about 250 ns before the clamp opens,
-  and READY rises on the 16th edge with the output settled.
+  0.33 V at a first wake. After the last restart (the full-swing pulse at 5.2 us)
+  they are settled about 280 ns before the clamp opens, IIN at VREF and VOUT above it
+  by the 4 uA across the OUT-to-IIN gate (2 mV at typ, 14 mV at slow_cold). READY
+  rises on the 16th edge with the output settled.
 - **Supply current.** Between clock edges the macro draws 76 to 78 uA at typ while
   awake and 6 uA at most during a restart's sleep. The cells' switching edges reach
   1.4 mA (typ) and 0.8 mA (slow_cold) for well under a nanosecond.
