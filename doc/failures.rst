@@ -308,3 +308,19 @@ Once READY was gated by the PD decision, the flow bench printed a setup slack of
 and also READY's output delay of half a period, which is meant for its flop. The
 constraint file now bounds PD to READY by both together, and the bench printed
 10.2 ns.
+
+Planted fault missed while two drawings ran at once
+---------------------------------------------------
+
+.ci/run on a clean clone of 27bc51d ended SIGNOFF FAIL: cf_side_typo was not caught,
+although it was at 55c6347. signoff builds the planted faults side by side, and both
+layout faults ran make layout at the same moment. The kit's PCell library writes its
+preprocessed modules into the temporary folder under fixed names and removes them
+after loading, so one klayout run lost /tmp/rfpmos_code_pre.py to the other. klayout
+printed the error and exited 0 without drawing, make layout went on with the old,
+unpatched drawing in the fault's copy, and the stability row passed on it.
+
+Fix: make layout gives each klayout run a temporary folder of its own, removes the
+drawing first and fails unless klayout wrote a new one. `make layout KLAYOUT=true`
+(a klayout that draws nothing and exits 0) now stops with "klayout drew no
+build/layout/soutia_core.gds".
