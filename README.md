@@ -63,7 +63,10 @@ corners that the row names. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss
 The sign-off run of .ci/run on a clean clone of 55c6347 with an empty HOME printed the
 same values.csv, ended SIGNOFF PASS for soutia and for soutia_core, and the whole of
 .ci/run took 387 s. doc/datasheet.md comes from that run, by make datasheet in the same
-clone, with the wake timing, the operating limits and the main curves.
+clone, with the wake timing, the operating limits and the main curves. .ci/run on a
+clean clone of 53bb38c, after the fix to make layout in doc/failures.rst ("Planted
+fault missed while two drawings ran at once"), printed the same values.csv, ended
+SIGNOFF PASS for both configurations and took 394 s.
 
 | Row | Limit | Worst | Where | Range over the corners |
 |---|---|---|---|---|
