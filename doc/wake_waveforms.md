@@ -92,6 +92,7 @@ restart the wake.
   they are settled about 280 ns before the clamp opens, IIN at VREF and VOUT above it
   by the 4 uA across the OUT-to-IIN gate (2 mV at typ, 14 mV at slow_cold). READY
   rises on the 16th edge with the output settled.
-- **Supply current.** Between clock edges the macro draws 76 to 78 uA at typ while
-  awake and 6 uA at most during a restart's sleep. The cells' switching edges reach
-  1.4 mA (typ) and 0.8 mA (slow_cold) for well under a nanosecond.
+- **Supply current.** The lowest current from VDD while awake at typ is 76 to 78 uA,
+  and during a restart's short sleep it falls to 6 uA (typ) and 9 uA (slow_cold). The
+  highest samples, at the cells' switching edges, reach 1.4 mA (typ) and 0.8 mA
+  (slow_cold); their width was not measured.
