@@ -105,7 +105,8 @@ least 97.05% at 95% confidence, with the offset's mean and 3 sigma at -7.38 to 7
 from cf6e70b only in how the sequencer handles a PD pulse while READY is high (READY's
 flop holding the bias and the clamp), which the Monte Carlo deck does not apply. make
 corners on a clean clone of 25c6718 met every row at every corner and at the three
-crossings (doc/corners.md). make glitch applies single PD pulses outside CI
+crossings (doc/corners.md), and make typ, size, layout, pex, model and rtl then ran
+with exit 0 on the same clone. make glitch applies single PD pulses outside CI
 (doc/failures.rst, "READY over a disturbed output after a PD pulse"), and
 doc/wake_waveforms.md records what the wake's waveforms show beyond the printed
 figures.
@@ -132,8 +133,10 @@ make typ     # the whole macro on transistors at typical, the wake bench's figur
 make check   # builds from source, runs pytest, the logic checks and signoff run
 ```
 
-Every target below runs on a clean clone. Those that simulate build what they need
-first (the sequencer's netlists and the drawn core).
+Those that simulate build what they need first (the sequencer's netlists and the drawn
+core). make typ, corners, mc, size, layout, pex, model, rtl and datasheet were each
+run on a clean clone (Results names the commits); make glitch ran in a working tree
+at cf6e70b.
 
 | Target | What it does and prints |
 |---|---|
