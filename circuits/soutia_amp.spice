@@ -15,6 +15,9 @@ xm2b n2 INP tail tail sg13_lv_pmos w=12u l=1u ng=2
 * two fingers of 1.25 um each, the unit of M6, for the interdigitated layout
 xm3 n1 n1 VSS VSS sg13_lv_nmos w=2.5u l=1u ng=2
 xm4 n2 n1 VSS VSS sg13_lv_nmos w=2.5u l=1u ng=2
+* end dummies of the mirror row, held off on VSS
+xm4d_l n2 VSS VSS VSS sg13_lv_nmos w=1.25u l=1u ng=1
+xm4d_r n2 VSS VSS VSS sg13_lv_nmos w=1.25u l=1u ng=1
 
 * TAIL
 * 4 units of the bias PMOS against 5 in MB, 8 uA

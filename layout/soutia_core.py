@@ -87,8 +87,8 @@ def draw():
         y1, y2 = (rf_y - 0.43, rf_y - 0.13) if i % 2 == 0 else (rf_y + segment + 0.13, rf_y + segment + 0.43)
         d.box("Metal1", rf_x + i * rf_pitch + 0.02, y1, rf_x + (i + 1) * rf_pitch + rf_w - 0.02, y2)
     rf_head = rf_y + segment + 0.28
-    rf_fb = rf_x + rf_w / 2
-    rf_iin = rf_x + (RF_SEGMENTS - 1) * rf_pitch + rf_w / 2
+    rf_iin = rf_x + rf_w / 2
+    rf_fb = rf_x + (RF_SEGMENTS - 1) * rf_pitch + rf_w / 2
     passive_top = max(band_top, rf_head + 0.15)
 
     # ROW HEIGHTS
@@ -180,19 +180,23 @@ def draw():
     for k in range(1, n6, 2):
         m6.tap(k, y_mid)
     d.hline("Metal2", m6.sx(1), m6.sx(n6 - 1), y_mid)
-    # The end stripes are drains of M4, so the dummies sit on n2 with gate,
-    # source and drain together: LVS drops only dummies shorted on all three.
-    mirror.dummy(0, +1)
-    mirror.dummy(5, +1)
+    # The end dummies are off devices with gate and outer stripe on VSS, so
+    # only M4's own drains stay on n2. Their gates leave downwards to keep the
+    # top free for the n2 bar.
+    for k, outer in ((0, 0), (5, 6)):
+        x, y = mirror.head(k, -1)
+        d.box("Metal1", min(x, mirror.sx(outer)) - STRIPE / 2, y - PAD, max(x, mirror.sx(outer)) + STRIPE / 2, y + PAD)
+        mirror.stripe(outer, rail_vss[1] - 0.155)
     n1_bar = mirror.bar([1, 2, 3, 4], +1)
     mirror.stripe(3, n1_bar[1])
     for k in (2, 4):
         mirror.stripe(k, rail_vss[1] - 0.155)
     for k in (1, 5):
         mirror.tap(k, y_mid)
+        mirror.stripe(k, n2_bar[1])
     d.hline("Metal2", mirror.sx(1), mirror.sx(5), y_mid)
-    d.box("Metal1", m6.gx(n6 - 1), n2_bar[1] - PAD, mirror.sx(0), n2_bar[1] + PAD)
-    d.box("Metal1", mirror.sx(6), n2_bar[1] - PAD, m8.sx(0) + STRIPE / 2, n2_bar[1] + PAD)
+    d.box("Metal1", m6.gx(n6 - 1), n2_bar[1] - PAD, mirror.sx(1) + STRIPE / 2, n2_bar[1] + PAD)
+    d.box("Metal1", mirror.sx(5) - STRIPE / 2, n2_bar[1] - PAD, m8.sx(0) + STRIPE / 2, n2_bar[1] + PAD)
     m8.stripe(0, n2_bar[1])
     m8.stripe(1, rail_vss[1] - 0.155)
     sleep_m8 = m8.head(0, -1)
@@ -317,7 +321,7 @@ def draw():
     cf_tab_x = cf_x2 + 2.8
     d.hline("Metal2", x_out, x_right - WIRE / 2, tracks["OUT"])
     d.hline("Metal2", x_vref, x_right - WIRE / 2, tracks["VREF"])
-    d.hline("Metal2", cf_tab_x, x_right - WIRE / 2, tracks["IIN"])
+    d.hline("Metal2", rf_iin, x_right - WIRE / 2, tracks["IIN"])
 
     # COMPENSATION CAPACITOR
     n2_tab_x = cc_x1 + 6.7
@@ -332,23 +336,32 @@ def draw():
     d.vline("Metal3", out_tab_x, band_top + 2.5, y_mid)
 
     # FEEDBACK NETWORK
-    # The FB tab leaves the top plate flush with its right edge, because a
-    # notch or sliver beside the plate's corner breaks TM1.a and TM1.b. The
-    # PCell shrinks the plate to its Vmim grid, so the edge is read from it.
-    y_fb = max(rf_head, cf_y2 + 0.7 + TM1 / 2)
-    d.via(rf_fb, rf_head, "Metal1", "TopMetal1")
-    d.box("TopMetal1", rf_fb - TM1 / 2, rf_head, rf_fb + TM1 / 2, y_fb + TM1 / 2)
-    d.box("TopMetal1", cf_plate.right - TM1, cf_plate.top - 1.6, cf_plate.right, y_fb + TM1 / 2)
-    d.box("TopMetal1", cf_plate.right - TM1, y_fb - TM1 / 2, rf_fb + TM1 / 2, y_fb + TM1 / 2)
-    d.box("Metal5", cf_x2, cf_y2 - 5.0, cf_tab_x + 0.5, cf_y2 - 4.0)
-    d.via(cf_tab_x, cf_y2 - 4.5, "Metal3", "Metal5")
-    d.via(cf_tab_x, tracks["IIN"], "Metal2", "Metal3")
-    d.vline("Metal3", cf_tab_x, cf_y2 - 4.5, tracks["IIN"])
-    d.via(rf_iin, rf_head, "Metal1", "Metal3")
+    # Cf's Metal5 bottom plate and its 13 fF to the substrate go on FB, where
+    # the output drives them, and its top plate goes on IIN. The top plate's
+    # tab leaves flush with its right edge, because a notch or sliver beside
+    # the plate's corner breaks TM1.a and TM1.b. The PCell shrinks the plate to
+    # its Vmim grid, so the edge is read from it.
+    y_plate = max(rf_head, cf_y2 + 0.7 + TM1 / 2)
+    d.via(rf_iin, rf_head, "Metal1", "TopMetal1")
+    d.box("TopMetal1", rf_iin - TM1 / 2, rf_head, rf_iin + TM1 / 2, y_plate + TM1 / 2)
+    d.box("TopMetal1", cf_plate.right - TM1, cf_plate.top - 1.6, cf_plate.right, y_plate + TM1 / 2)
+    d.box("TopMetal1", cf_plate.right - TM1, y_plate - TM1 / 2, rf_iin + TM1 / 2, y_plate + TM1 / 2)
     d.via(rf_iin, tracks["IIN"], "Metal2", "Metal3")
     d.vline("Metal3", rf_iin, rf_head, tracks["IIN"])
+
+    y_bottom = cf_y2 - 4.5
+    d.box("Metal5", cf_x2, y_bottom - 0.5, cf_tab_x + 0.5, y_bottom + 0.5)
+    d.hline("Metal5", cf_tab_x, rf_fb, y_bottom)
+    d.via(rf_fb, rf_head, "Metal1", "Metal5")
+    d.vline("Metal5", rf_fb, min(rf_head, y_bottom), max(rf_head, y_bottom))
+
+    # The FB pin stops short of the top plate by the TopMetal1 space and
+    # joins the bottom plate through TopVia1.
     fb_pin_x = (cf_x1 + cf_x2) / 2
-    d.box("TopMetal1", fb_pin_x - TM1 / 2, 0.0, fb_pin_x + TM1 / 2, cf_y1 + 1.6)
+    y_pin_top = cf_plate.bottom - 1.64 - 0.2
+    d.box("TopMetal1", fb_pin_x - TM1 / 2, 0.0, fb_pin_x + TM1 / 2, y_pin_top)
+    d.via(fb_pin_x, y_pin_top - TM1 / 2, "Metal5", "TopMetal1")
+    d.box("Metal5", fb_pin_x - TM1 / 2, y_pin_top - TM1, fb_pin_x + TM1 / 2, cf_y1 + 1.0)
 
     # PINS
     y_top = max(bp_y + 0.8, vdd_well[3] + 0.6, y_sleep + 1.0)
