@@ -10,7 +10,8 @@ cref vref 0 10p
 * L of 8 um keeps it near 10 uA as IBIAS moves 0.3 V above the diode (10.5 uA at typ)
 iref vbench nref 10u
 xmr1 nref nref 0 0 sg13_lv_nmos w=8u l=8u ng=1
-xmr2 ibias nref 0 0 sg13_lv_nmos w=8u l=8u ng=1
+xmr2 ibias_sink nref 0 0 sg13_lv_nmos w=8u l=8u ng=1
+vibias ibias ibias_sink dc 0                  ; current out of IBIAS
 
 * PHOTODIODE CAPACITANCE
 cpd iin 0 2p

@@ -64,6 +64,15 @@ meas tran iref_peak max i(vref_src) from=t_pd_fall to=t_clamp_open
 meas tran iref_low min i(vref_src) from=t_pd_fall to=t_clamp_open
 let iref_peak_ua = max(abs(iref_peak), abs(iref_low)) * 1e6
 
+* IBIAS AT WAKE
+* current out of IBIAS into the bench mirror over every wake of the run, and the pin's
+* voltage settled at 2 uA
+meas tran ibias_high max i(vibias) from=t_pd_fall to=7.5u
+meas tran ibias_low min i(vibias) from=t_pd_fall to=7.5u
+let ibias_peak_ua = max(abs(ibias_high), abs(ibias_low)) * 1e6
+meas tran vibias_v find v(ibias) at=3.99u
+print ibias_peak_ua vibias_v
+
 * 4 UA
 meas tran out_4ua_v find v(vout) at=7.59u
 meas tran vref_4ua find v(vref) at=7.59u

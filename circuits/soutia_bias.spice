@@ -3,12 +3,22 @@
 
 * REFERENCE DIODE
 * 5 units of 8u/1u, 2 uA a unit, shared by M5 and M7
-xmb BP BP VDD VDD sg13_lv_pmos w=40u l=1u ng=5
+* The drain stays on IBIAS and the diode closes through Rg, so that at wake the
+* pin sees only what Rg passes from BP, never BP's charge at once.
+xmb IBIAS BP VDD VDD sg13_lv_pmos w=40u l=1u ng=5
 
-* SWITCH TO IBIAS
-* IBIAS sits near VDD - 0.45 V, so both devices of the gate are needed at 1.08 V
-xms_n BP bias_en IBIAS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xms_p BP sleep IBIAS VDD sg13_lv_pmos w=4u l=0.13u ng=1
+* GATE RESISTOR
+* 100 kOhm at 260 Ohm/sq limits the current out of IBIAS at wake to VDD/Rg, 14.7 uA
+* at 1.32 V and the low rppd corner. Settled, it carries no current and IBIAS sits at BP.
+* With the pin's capacitance it closes a loop that rings more as that grows. With
+* 300 fF added on the pin, BP still settles to 1 mV in 330 ns at slow_cold.
+xrg gate IBIAS VSS rppd w=0.5u l=192u b=0
+
+* SWITCH TO THE DIODE
+* Placed on BP's side of Rg, so that the node left floating in sleep follows IBIAS
+* down and is charged from BP at wake. It carries no steady current, so it is small.
+xms_n BP bias_en gate VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xms_p BP sleep gate VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * PULL-UP
 * turns MB, M5 and M7 off in power-down

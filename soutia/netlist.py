@@ -131,7 +131,7 @@ AMPLIFIER_ROLES = {
     "M7": (("xm7",), "OUT", "BP", "VDD"),
     "M8": (("xm8",), "n2", "sleep", "VSS"),
 }
-BIAS_ROLES = {"MB": (("xmb",), "BP", "BP", "VDD")}
+BIAS_ROLES = {"MB": (("xmb",), "IBIAS", "BP", "VDD")}  # diode closed through Rg
 
 
 def _transistor(elements, role, names, drain, gate, source):

@@ -45,7 +45,7 @@ block simulations of the extracted core and carries the sequencer's own bench.
 | soutia_fb | circuits/soutia_fb.spice | rppd Rf of 100 kOhm with a cap_cmim Cf across it |
 | soutia_clamp | circuits/soutia_clamp.spice | gate from OUT to VREF on the sleep line, gate from OUT to IIN on clamp_en |
 | soutia_core | circuits/soutia_core.spice, layout/soutia_core.py | amplifier, feedback and clamp, with OUT and FB as separate pins; drawn |
-| soutia_bias | circuits/soutia_bias.spice | PMOS mirror from IBIAS, power-down switches, sleep line |
+| soutia_bias | circuits/soutia_bias.spice | PMOS mirror from IBIAS, its diode closed through a 100 kOhm gate resistor, power-down switch, sleep line |
 | soutia_afe | circuits/soutia_afe.spice | core and bias, OUT and FB joined |
 | soutia_pdin | circuits/soutia_pdin.spice | Schmitt input on PD, so that the sequencer and the bias act on one full-swing decision |
 | soutia_seq | rtl/soutia_seq.sv, flow/ | wake sequencer, routed by the stock OpenROAD flow into sg13g2 cells |
@@ -119,7 +119,7 @@ figures.
 | IIN | input | photodiode cathode, current into the macro; held at VREF by the loop. While clamped at wake it rises up to 0.27 V (typ) and 0.33 V (slow_cold) above VREF for about 100 ns |
 | VREF | input | 0.45 V reference. While clamped at wake it carries at most 4.2 uA; at sleep entry OUT and the ADC load return at most 0.86 pC into it (sign-off run of cf6e70b), which arrived as a pulse of 134 uA for 10 ns at typ and 70 uA for 18 ns at slow_cold in the runs of doc/wake_waveforms.md. Asleep it carries the photocurrent |
 | VOUT | output | VREF plus 100 kOhm times the photocurrent, drives the ADC's 1 pF sampling load |
-| IBIAS | input | 10 uA drawn out of the macro by an NMOS mirror, stopped in power-down. At wake the source takes a pulse of 165 uA at typ and 100 uA at slow_cold, 0.09 pC over about 19 ns, as BP joins it (doc/wake_waveforms.md) |
+| IBIAS | input | 10 uA drawn out of the macro by an NMOS mirror, stopped in power-down. Awake the pin sits at BP, 0.80 V at typ, 0.61 V at slow_cold, 0.66 V at slow_hot and 1.00 V at fast_hot. At wake the current out of the pin peaks at 10.8 to 12.1 uA over the corners, because MB's gate closes onto it through 100 kOhm. Capacitance on the pin slows BP: with 300 fF added, BP settles to 1 mV in 330 ns at slow_cold, still before the clamp opens |
 | PD | input | power-down, active high, asynchronous, through a Schmitt input (0.65 to 0.82 V rising, 0.38 to 0.56 V falling over the corners). It must be high while VDD comes up. A pulse that crosses the rising threshold restarts the wake, and READY falls before the output moves |
 | CLK | input | 8 MHz wake clock, may run in power-down |
 | READY | output | rises on the 16th rising CLK edge after PD falls (17th where PD falls near an edge), falls at once when PD rises |
