@@ -12,12 +12,18 @@ KLAYOUT_KIT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # afterwards.
 KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_KIT) $(KLAYOUT) -zz -r
 
-# DRAWN CORE
+# DRAWN CELLS
+LAYOUT_CELLS := soutia_core soutia_bias
+
 layout:
-	rm -f build/layout/soutia_core.gds
-	$(KLAYOUT_RUN) layout/soutia_core.py; status=$$?; rm -rf $$tmp; exit $$status
-	test -s build/layout/soutia_core.gds || { echo "layout: klayout drew no build/layout/soutia_core.gds"; exit 1; }
-	$(PYTHON) layout/check_rules.py build/layout/soutia_core.gds
+	@for cell in $(LAYOUT_CELLS); do \
+	    rm -f build/layout/$$cell.gds; \
+	    $(KLAYOUT_RUN) layout/$$cell.py; status=$$?; rm -rf $$tmp; \
+	    test $$status -eq 0 || exit $$status; \
+	    test -s build/layout/$$cell.gds || { echo "layout: klayout drew no build/layout/$$cell.gds"; exit 1; }; \
+	    echo "$(PYTHON) layout/check_rules.py build/layout/$$cell.gds"; \
+	    $(PYTHON) layout/check_rules.py build/layout/$$cell.gds || exit 1; \
+	done
 
 # C-ONLY EXTRACTION
 pex: layout

@@ -1,0 +1,172 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from draw import PAD, Drawing, Row, size  # noqa: E402
+
+# DEVICE SIZES
+# instance: finger width and length in um and fingers, as in circuits/soutia_bias.spice
+SIZES = {
+    "xmb": (8.0, 1.0, 5),
+    "xms_n": (0.5, 0.13, 1),
+    "xms_p": (1.0, 0.13, 1),
+    "xmu": (1.0, 0.13, 1),
+    "xmi_n": (0.5, 0.13, 1),
+    "xmi_p": (1.0, 0.13, 1),
+    "xrg": (0.5, 192.0),            # rppd w and total l
+}
+RG_SEGMENTS = 12                    # even, so that both ends of Rg are at its top
+RG_PITCH = 1.5
+
+# ROW HEIGHTS
+# MB's row, its rail and its well sit at the offsets of the core's M7 and M5 row
+# from the core's VDD, VSS and BP pins, so that the rails and the BP bar run on
+# straight across the boundary when the two cells abut.
+Y_ROW = 10.8                        # MB and the small PMOS
+Y_NMOS = 3.2
+RAIL_VDD = (Y_ROW - 2.5, Y_ROW - 0.9)
+RAIL_VSS = (Y_ROW - 10.2, Y_ROW - 8.65)
+WELL = (Y_ROW - 3.2, Y_ROW + SIZES["xmb"][0] + 0.6)
+TOP = Y_ROW + SIZES["xmb"][0] + 1.22
+
+# COLUMNS
+X_RG = 1.0
+X_SWITCH = 21.0                     # xms_n under xms_p
+X_INVERTER = 24.0                   # xmi_n under xmi_p
+X_PULLUP = 27.0
+X_MB = 29.5
+X_GATE = 20.3                       # Metal3 verticals
+X_BP = 22.4
+X_ENABLE = 25.4
+X_SLEEP = 26.3
+X_IBIAS = 28.6
+Y_IBIAS = Y_ROW + 4.8               # Metal2 along MB's drains
+
+OUTPUT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "layout", "soutia_bias.gds")
+
+
+def row(d, name, kind, gate, x, y):
+    w, l, ng = SIZES[name]
+    return Row(d, kind, w, l, [gate] * ng, x, y)
+
+
+def draw():
+    d = Drawing("soutia_bias")
+
+    # GATE RESISTOR
+    rg_w, rg_l = SIZES["xrg"]
+    segment = rg_l / RG_SEGMENTS
+    rg_y = Y_NMOS - 0.2
+    resistor = d.pcell("rppd", w=size(rg_w), l=size(segment), b="0")
+    for i in range(RG_SEGMENTS):
+        d.place(resistor, X_RG + i * RG_PITCH, rg_y)
+    for i in range(RG_SEGMENTS - 1):
+        y1, y2 = (rg_y - 0.43, rg_y - 0.13) if i % 2 == 0 else (rg_y + segment + 0.13, rg_y + segment + 0.43)
+        d.box("Metal1", X_RG + i * RG_PITCH + 0.02, y1, X_RG + (i + 1) * RG_PITCH + rg_w - 0.02, y2)
+    rg_head = rg_y + segment + 0.28
+    rg_gate = X_RG + rg_w / 2
+    rg_ibias = X_RG + (RG_SEGMENTS - 1) * RG_PITCH + rg_w / 2
+
+    # REFERENCE DIODE
+    # Drains on the even stripes, so that the outer stripe next to the core's M7 is a source.
+    mb = row(d, "xmb", "pmos", "BP", X_MB, Y_ROW)
+    right = mb.right + 0.6
+    bp_x, bp_y = mb.bar(range(mb.ng), +1)
+    for k in range(1, mb.ng + 1, 2):
+        mb.stripe(k, RAIL_VDD[1] - 0.155)
+    for k in range(0, mb.ng + 1, 2):
+        mb.tap(k, Y_IBIAS)
+
+    # SMALL DEVICES
+    switch_n = row(d, "xms_n", "nmos", "bias_en", X_SWITCH, Y_NMOS)
+    switch_p = row(d, "xms_p", "pmos", "sleep", X_SWITCH, Y_ROW)
+    inverter_n = row(d, "xmi_n", "nmos", "bias_en", X_INVERTER, Y_NMOS)
+    inverter_p = row(d, "xmi_p", "pmos", "bias_en", X_INVERTER, Y_ROW)
+    pullup = row(d, "xmu", "pmos", "bias_en", X_PULLUP, Y_ROW)
+    y_n_in = Y_NMOS + SIZES["xms_n"][0] / 2
+    y_p_in = Y_ROW + SIZES["xms_p"][0] / 2
+    inverter_n.stripe(0, RAIL_VSS[1] - 0.155)
+    inverter_p.stripe(0, RAIL_VDD[1] - 0.155)
+    pullup.stripe(0, RAIL_VDD[1] - 0.155)
+
+    # RAILS, TIES AND WELL
+    d.box("Metal1", 0.0, RAIL_VSS[0], right, RAIL_VSS[1])
+    d.place(d.pcell("ptap1", w=size(right - 1.2), l="0.78u"), 0.6, RAIL_VSS[0] - 0.05)
+    d.box("Metal1", X_SWITCH - 0.6, RAIL_VDD[0], right, RAIL_VDD[1])
+    d.place(d.pcell("ntap1", w=size(mb.right - X_SWITCH), l="1u"), X_SWITCH, Y_ROW - 2.9)
+    d.box("NWell", X_SWITCH - 0.6, WELL[0], right, WELL[1])
+
+    # ENABLE
+    gate_y = switch_n.head_y(+1)
+    switch_n.head(0, +1)
+    inverter_n.head(0, +1)
+    d.box("Metal1", switch_n.gx(0) - 0.15, gate_y - PAD, X_ENABLE + 0.15, gate_y + PAD)
+    d.via(X_ENABLE, gate_y, "Metal1", "Metal3")
+    gate_y = inverter_p.head_y(+1)
+    inverter_p.head(0, +1)
+    pullup.head(0, +1)
+    d.box("Metal1", inverter_p.gx(0) - 0.15, gate_y - PAD, pullup.gx(0) + 0.15, gate_y + PAD)
+    d.via(X_ENABLE, gate_y, "Metal1", "Metal3")
+    d.vline("Metal3", X_ENABLE, switch_n.head_y(+1), TOP - 0.15)
+
+    # SLEEP LINE
+    for device in (inverter_n, inverter_p):
+        y = y_n_in if device is inverter_n else y_p_in
+        device.tap(1, y)
+        d.hline("Metal2", device.sx(1), X_SLEEP, y)
+        d.via(X_SLEEP, y, "Metal2", "Metal3")
+    x, y = switch_p.head(0, +1)
+    y_sleep = y + 0.78
+    d.box("Metal1", x - 0.15, y, x + 0.15, y_sleep + 0.15)
+    d.via(x, y_sleep, "Metal1", "Metal2")
+    d.hline("Metal2", x, X_SLEEP, y_sleep)
+    d.via(X_SLEEP, y_sleep, "Metal2", "Metal3")
+    d.vline("Metal3", X_SLEEP, y_n_in, TOP - 0.15)
+
+    # BP
+    for device, y in ((switch_n, y_n_in), (switch_p, y_p_in)):
+        device.tap(1, y)
+        d.hline("Metal2", device.sx(1), X_BP, y)
+        d.via(X_BP, y, "Metal2", "Metal3")
+    d.vline("Metal3", X_BP, y_n_in, bp_y)
+    d.box("Metal1", X_BP - 0.15, bp_y - PAD, right, bp_y + PAD)
+    d.via(X_BP, bp_y, "Metal1", "Metal3")
+    d.via(pullup.sx(1), y_p_in, "Metal1", "Metal3")
+    d.vline("Metal3", pullup.sx(1), y_p_in, bp_y)
+    d.via(pullup.sx(1), bp_y, "Metal1", "Metal3")
+
+    # SWITCH TO RG
+    y_low = (Y_NMOS - 0.5, Y_ROW - 0.45)
+    for device, y in zip((switch_n, switch_p), y_low):
+        device.tap(0, y)
+        d.hline("Metal2", X_GATE, device.sx(0), y)
+        d.via(X_GATE, y, "Metal2", "Metal3")
+    d.vline("Metal3", X_GATE, y_low[0], rg_head)
+    d.via(rg_gate, rg_head, "Metal1", "Metal3")
+    d.hline("Metal3", rg_gate, X_GATE, rg_head)
+
+    # IBIAS
+    d.via(rg_ibias, rg_head, "Metal1", "Metal2")
+    d.vline("Metal2", rg_ibias, Y_IBIAS, rg_head)
+    d.hline("Metal2", rg_ibias, mb.sx(mb.ng - 1), Y_IBIAS)
+    d.via(X_IBIAS, Y_IBIAS, "Metal2", "Metal3")
+    d.vline("Metal3", X_IBIAS, Y_IBIAS, TOP - 0.15)
+
+    # PINS
+    d.label("Metal1", right - 0.3, sum(RAIL_VDD) / 2, "VDD")
+    d.label("Metal1", right - 0.3, sum(RAIL_VSS) / 2, "VSS")
+    d.label("Metal1", right - 0.3, bp_y, "BP")
+    d.label("Metal3", X_IBIAS, TOP - 0.3, "IBIAS")
+    d.label("Metal3", X_ENABLE, TOP - 0.3, "bias_en")
+    d.label("Metal3", X_SLEEP, TOP - 0.3, "sleep")
+    d.box("prBoundary", 0.0, 0.0, right, TOP)
+    return d
+
+
+if __name__ == "__main__":
+    drawing = draw()
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    drawing.layout.write(OUTPUT)
+    box = drawing.top.dbbox()
+    print(f"soutia_bias: {box.width():.2f} um by {box.height():.2f} um, {os.path.relpath(OUTPUT)}")

@@ -45,7 +45,7 @@ block simulations of the extracted core and carries the sequencer's own bench.
 | soutia_fb | circuits/soutia_fb.spice | rppd Rf of 100 kOhm with a cap_cmim Cf across it |
 | soutia_clamp | circuits/soutia_clamp.spice | gate from OUT to VREF on the sleep line, gate from OUT to IIN on clamp_en |
 | soutia_core | circuits/soutia_core.spice, layout/soutia_core.py | amplifier, feedback and clamp, with OUT and FB as separate pins; drawn |
-| soutia_bias | circuits/soutia_bias.spice | PMOS mirror from IBIAS, its diode closed through a 100 kOhm gate resistor, power-down switch, sleep line |
+| soutia_bias | circuits/soutia_bias.spice, layout/soutia_bias.py | PMOS mirror from IBIAS, its diode closed through a 100 kOhm gate resistor, power-down switch, sleep line; drawn |
 | soutia_afe | circuits/soutia_afe.spice | core and bias, OUT and FB joined |
 | soutia_pdin | circuits/soutia_pdin.spice | Schmitt input on PD, so that the sequencer and the bias act on one full-swing decision |
 | soutia_seq | rtl/soutia_seq.sv, flow/ | wake sequencer, routed by the stock OpenROAD flow into sg13g2 cells |
@@ -144,7 +144,7 @@ at cf6e70b.
 | `make corners` | every bench at every corner and at three crossings, from char/corners.toml, outside CI; prints signoff's table and writes doc/corners.md |
 | `make mc VDD=1.08` | the whole macro's wake with mismatch, 100 dies at slow_cold and at slow_hot, outside CI; prints the yield with its 95% bound and the offset's mean and 3 sigma, and writes doc/montecarlo.md. CHAR_JOBS sets the simulations run at once |
 | `make size` | the sizing procedure; prints each hand figure beside the simulated one at typ, slow_cold and slow_hot, and the device sizes |
-| `make layout` | draws soutia_core into build/layout/soutia_core.gds and runs layout/check_rules.py on it (LU.b and the wide-line spacing rules); prints each rule's violations |
+| `make layout` | draws soutia_core and soutia_bias into build/layout/ and runs layout/check_rules.py on each (LU.b and the wide-line spacing rules); prints each rule's violations |
 | `make pex` | the core's C-only extraction, `signoff extract signoff/soutia_core.toml soutia_core` |
 | `make model` | compiles model/soutia.va with OpenVAF into build/model/ and runs the model bench at typ: the fitted parameters, both bandwidths, bw_err_pct and both run times |
 | `make rtl` | builds the sequencer's netlists (`make rtl-netlists`: Yosys, the OpenROAD flow into build/flow/ and the transistor netlist) and runs every logic check: the Icarus bench on the RTL and both netlists, the check on the cells' transistors, and the bench around the model with the reset test; prints the counts of passed checks, failures and unknown outputs |
@@ -160,7 +160,8 @@ environment in build/venv. Only a last line of SIGNOFF PASS is signed off. SIGNO
 OPEN means that all that failed is on the list of open items, signoff/pending, which
 CI prints. signoff/soutia_core.toml signs off the drawn core alone (DRC, LVS, its
 phase margin at typ, slow_cold and fast_hot, and a planted layout slip),
-signoff/soutia.toml the macro.
+signoff/soutia_bias.toml the drawn bias alone (DRC, LVS, and the current of a copy of
+M7 on BP against six times IBIAS, from benches/mirror.sp), signoff/soutia.toml the macro.
 
 ## Benches
 
