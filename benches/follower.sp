@@ -12,7 +12,7 @@ xinv_clamp clamp_en 0 vdd 0 sg13g2_inv_1
 * 2 uA, as applied before wake, flows through the OUT-to-IIN gate
 ipd iin 0 dc 2u
 
-xdut vdd 0 iin vref vout ibias bias_en clamp_en soutia_afe
+xdut vdd 0 iin vref vout vout ibias bias_en clamp_en soutia_afe
 
 .control
 alter vref_src ac = 1

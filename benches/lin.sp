@@ -11,7 +11,7 @@ xinv_clamp clamp_en vdd vdd 0 sg13g2_inv_1
 * PHOTOCURRENT
 ipd iin 0 dc 0 ac 1
 
-xdut vdd 0 iin vref vout ibias bias_en clamp_en soutia_afe
+xdut vdd 0 iin vref vout vout ibias bias_en clamp_en soutia_afe
 
 .control
 op

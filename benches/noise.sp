@@ -15,7 +15,7 @@ ipd iin 0 dc 0 ac 1
 * for the resistor noise floor below
 btemp tkelvin 0 v = temper + 273.15
 
-xdut vdd 0 iin vref vout ibias bias_en clamp_en soutia_afe
+xdut vdd 0 iin vref vout vout ibias bias_en clamp_en soutia_afe
 
 .control
 op

@@ -13,7 +13,7 @@ xinv_clamp clamp_en vdd vdd 0 sg13g2_inv_1
 * with 10 ns edges
 ipd iin 0 pwl(0 2u 1u 2u 1.01u 40u 4u 40u 4.01u 2u)
 
-xdut vdd 0 iin vref vout ibias bias_en clamp_en soutia_afe
+xdut vdd 0 iin vref vout vout ibias bias_en clamp_en soutia_afe
 
 .control
 op

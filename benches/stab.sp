@@ -1,4 +1,5 @@
 soutia stab: loop phase margin by a Tian probe between OUT and FB
+.include circuits/soutia_afe.spice
 .include circuits/soutia_bias.spice
 
 .include benches/fixture.sp
@@ -10,20 +11,12 @@ xinv_clamp clamp_en vdd vdd 0 sg13g2_inv_1
 * PHOTOCURRENT
 ipd iin 0 dc 0
 
-* TOP-LEVEL WIRE LOADS
-* the same as in soutia_afe, which ties OUT and FB and so can't hold the probe
-cw_bp bp 0 40f
-cw_vout vout 0 50f
-cw_iin iin 0 50f
-cw_vref vref 0 30f
-
 * TIAN PROBE
 * voltage injection sets FB - OUT, current injection goes into OUT
 vprobe fb vout dc 0 ac 1
 iprobe 0 vout dc 0 ac 0
 
-xcore vdd 0 iin vref vout fb bp clamp_en sleep soutia_core
-xbias vdd 0 ibias bp bias_en sleep soutia_bias
+xdut vdd 0 iin vref vout fb ibias bias_en clamp_en soutia_afe
 
 .control
 op

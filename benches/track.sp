@@ -11,7 +11,7 @@ xinv_clamp clamp_en vdd vdd 0 sg13g2_inv_1
 * PHOTOCURRENT
 ipd iin 0 dc 4u
 
-xdut vdd 0 iin vref vout ibias bias_en clamp_en soutia_afe
+xdut vdd 0 iin vref vout vout ibias bias_en clamp_en soutia_afe
 
 * ADC SAMPLING SWITCH
 * A transmission gate of kit devices takes the place of the fixture's 500 Ohm, which is

@@ -13,7 +13,8 @@ KLAYOUT_KIT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_KIT) $(KLAYOUT) -zz -r
 
 # DRAWN CELLS
-LAYOUT_CELLS := soutia_core soutia_bias
+# soutia_afe places the other two from their GDS, so it is drawn last.
+LAYOUT_CELLS := soutia_core soutia_bias soutia_afe
 
 layout:
 	@for cell in $(LAYOUT_CELLS); do \

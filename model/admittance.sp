@@ -16,7 +16,7 @@ vdrive vout 0 dc 0.45 ac 1
 vhold iin 0 dc 0.45 ac 0
 vsense pin_iin iin dc 0
 
-xdut vdd 0 pin_iin vref vout ibias bias_en clamp_en soutia_afe
+xdut vdd 0 pin_iin vref vout vout ibias bias_en clamp_en soutia_afe
 
 .control
 op

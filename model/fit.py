@@ -197,7 +197,8 @@ def read_noise(path):
 def deck_text(template, header, netlist=None, afe=None, osdi=None):
     """A deck of the repository with the corner's header, the cells and absolute includes.
 
-    afe, when given, takes the place of circuits/soutia_afe.spice.
+    afe, when given, takes the place of circuits/soutia_afe.spice. A netlist holds
+    soutia_afe itself, extracted, so with one that include is dropped.
     """
     template = Path(template)
     if not template.is_file():
@@ -212,6 +213,8 @@ def deck_text(template, header, netlist=None, afe=None, osdi=None):
             name = include.group(1)
             if afe and name == "circuits/soutia_afe.spice":
                 line = f".include {afe}"
+            elif netlist and name == "circuits/soutia_afe.spice":
+                continue
             else:
                 path = REPOSITORY / name
                 if not path.is_file():
@@ -230,8 +233,8 @@ def model_afe(parameters):
     return "\n".join([
         "* soutia_afe as the fitted Verilog-A model, written by model/fit.py",
         f".model {MODEL_NAME} soutia {card}",
-        ".subckt soutia_afe VDD VSS IIN VREF VOUT IBIAS bias_en clamp_en",
-        f"n1 VDD VSS IIN VREF VOUT IBIAS bias_en clamp_en {MODEL_NAME}",
+        ".subckt soutia_afe VDD VSS IIN VREF OUT FB IBIAS bias_en clamp_en",
+        f"n1 VDD VSS IIN VREF OUT IBIAS bias_en clamp_en {MODEL_NAME}",
         ".ends soutia_afe",
         "",
     ])

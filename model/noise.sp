@@ -15,7 +15,7 @@ ipd iin 0 dc 0 ac 1
 * the loop starts at the level of VREF, as in the open-loop deck
 .nodeset v(vout)=0.45 v(iin)=0.45
 
-xdut vdd 0 iin vref vout ibias bias_en clamp_en soutia_afe
+xdut vdd 0 iin vref vout vout ibias bias_en clamp_en soutia_afe
 
 .control
 op

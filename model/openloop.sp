@@ -1,4 +1,6 @@
-soutia model: open-loop gain of the amplifier in soutia_core, loop broken between OUT and FB
+soutia model: open-loop gain of the amplifier in soutia_afe, loop broken between OUT and FB
+.include circuits/soutia_afe.spice
+
 .include benches/fixture.sp
 
 * CONTROLS
@@ -9,13 +11,6 @@ xinv_clamp clamp_en vdd vdd 0 sg13g2_inv_1
 * PHOTOCURRENT
 ipd iin 0 dc 0
 
-* TOP-LEVEL WIRE LOADS
-* the same as in soutia_afe, which ties OUT and FB
-cw_bp bp 0 40f
-cw_vout vout 0 50f
-cw_iin iin 0 50f
-cw_vref vref 0 30f
-
 * LOOP BREAK
 * closed at DC, so the amplifier keeps its operating point; AC drives FB alone
 vbreak fb vout dc 0 ac 1
@@ -25,8 +20,7 @@ vbreak fb vout dc 0 ac 1
 * between the segments of Rf, so the loop starts at the level of VREF.
 .nodeset v(vout)=0.45 v(iin)=0.45 v(fb)=0.45
 
-xcore vdd 0 iin vref vout fb bp clamp_en sleep soutia_core
-xbias vdd 0 ibias bp bias_en sleep soutia_bias
+xdut vdd 0 iin vref vout fb ibias bias_en clamp_en soutia_afe
 
 .control
 op

@@ -181,6 +181,18 @@ def _device(elements, name, model):
     return element
 
 
+# WIRE ESTIMATES
+# soutia_afe is drawn, so its schematic carries no wire loads and its extraction holds
+# the real ones. The sizing procedure keeps these estimates of the wiring between the
+# core, the bias and the macro's pins: (name, pin of soutia_afe, farad) to VSS.
+WIRE_ESTIMATES = [
+    ("cw_bp", "BP", 40e-15),
+    ("cw_vout", "VOUT", 50e-15),
+    ("cw_iin", "IIN", 50e-15),
+    ("cw_vref", "VREF", 30e-15),
+]
+
+
 @dataclass
 class Circuit:
     devices: dict
@@ -190,7 +202,7 @@ class Circuit:
     c_wire_n2: float
     c_wire_iin: float
     c_wire_out: float
-    afe_wires: list  # (name, pin, farad) to VSS in soutia_afe
+    afe_wires: list  # (name, pin, farad) to VSS, estimated or in soutia_afe
 
 
 def read_circuit(folder=CIRCUITS):
@@ -219,10 +231,14 @@ def read_circuit(folder=CIRCUITS):
         rf_size=(rf.params["w"], rf.params["l"]),
         cf_size=(cf.params["w"], cf.params["l"]),
         c_wire_n2=_capacitance_on(amplifier, ["n2"]),
-        c_wire_iin=_capacitance_on(core, ["IIN"]) + _capacitance_on(afe, ["IIN"]),
-        c_wire_out=_capacitance_on(core, ["OUT", "FB"]) + _capacitance_on(afe, ["VOUT"]),
-        afe_wires=_wires_to_ground(afe),
+        c_wire_iin=_capacitance_on(core, ["IIN"]) + _capacitance_on(afe, ["IIN"]) + _estimate(["IIN"]),
+        c_wire_out=_capacitance_on(core, ["OUT", "FB"]) + _capacitance_on(afe, ["OUT", "FB"]) + _estimate(["VOUT"]),
+        afe_wires=_wires_to_ground(afe) + WIRE_ESTIMATES,
     )
+
+
+def _estimate(pins):
+    return sum(value for _, pin, value in WIRE_ESTIMATES if pin in pins)
 
 
 def _wires_to_ground(elements):

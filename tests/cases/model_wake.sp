@@ -13,7 +13,7 @@ rclamp_en clamp_en_src clamp_en 100
 * PHOTOCURRENT
 ipd iin 0 dc 2u
 
-xdut vdd 0 iin vref vout ibias bias_en clamp_en soutia_afe
+xdut vdd 0 iin vref vout vout ibias bias_en clamp_en soutia_afe
 
 .control
 op

@@ -7,10 +7,12 @@ more than 1 MHz of bandwidth, from a 1.2 V supply. A power-down pin stops every
 analog current, and a small sequencer wakes the macro in a fixed number of clock
 cycles, so that the output is settled when the LED pulse arrives.
 
-The analog core (amplifier, feedback network and clamp) is drawn: layout/soutia_core.py
-places the kit's devices with klayout.db, DRC and LVS are clean, and every row runs on
-its C-only extraction. The bias block and the PD input are not drawn yet and run from
-their netlists. The sequencer goes through the kit's stock OpenROAD flow (flow/), and
+The analog core (amplifier, feedback network and clamp) and the bias are drawn:
+layout/soutia_core.py and layout/soutia_bias.py place the kit's devices with klayout.db,
+and layout/soutia_afe.py places the two side by side as soutia_afe, with MB in line
+with the core's output row and every wire between them drawn. DRC and LVS are clean,
+and every analog row runs on the C-only extraction of soutia_afe. The PD input is not
+drawn yet and runs from its netlist. The sequencer goes through the kit's stock OpenROAD flow (flow/), and
 its routed netlist, clock-tree buffers included, runs on the kit's cell transistors.
 A Verilog-A model of the analog part (model/soutia.va) is fitted at each corner from
 block simulations of the extracted core and carries the sequencer's own bench.
@@ -46,10 +48,10 @@ block simulations of the extracted core and carries the sequencer's own bench.
 | soutia_clamp | circuits/soutia_clamp.spice | gate from OUT to VREF on the sleep line, gate from OUT to IIN on clamp_en |
 | soutia_core | circuits/soutia_core.spice, layout/soutia_core.py | amplifier, feedback and clamp, with OUT and FB as separate pins; drawn |
 | soutia_bias | circuits/soutia_bias.spice, layout/soutia_bias.py | PMOS mirror from IBIAS, its diode closed through a 100 kOhm gate resistor, power-down switch, sleep line; drawn |
-| soutia_afe | circuits/soutia_afe.spice | core and bias, OUT and FB joined |
+| soutia_afe | circuits/soutia_afe.spice, layout/soutia_afe.py | core and bias, OUT and FB as separate pins; drawn |
 | soutia_pdin | circuits/soutia_pdin.spice | Schmitt input on PD, so that the sequencer and the bias act on one full-swing decision |
 | soutia_seq | rtl/soutia_seq.sv, flow/ | wake sequencer, routed by the stock OpenROAD flow into sg13g2 cells |
-| soutia | circuits/soutia.spice | the macro |
+| soutia | circuits/soutia.spice | the macro, which joins OUT and FB to VOUT |
 
 ## Results
 
@@ -144,7 +146,7 @@ at cf6e70b.
 | `make corners` | every bench at every corner and at three crossings, from char/corners.toml, outside CI; prints signoff's table and writes doc/corners.md |
 | `make mc VDD=1.08` | the whole macro's wake with mismatch, 100 dies at slow_cold and at slow_hot, outside CI; prints the yield with its 95% bound and the offset's mean and 3 sigma, and writes doc/montecarlo.md. CHAR_JOBS sets the simulations run at once |
 | `make size` | the sizing procedure; prints each hand figure beside the simulated one at typ, slow_cold and slow_hot, and the device sizes |
-| `make layout` | draws soutia_core and soutia_bias into build/layout/ and runs layout/check_rules.py on each (LU.b and the wide-line spacing rules); prints each rule's violations |
+| `make layout` | draws soutia_core, soutia_bias and soutia_afe into build/layout/ and runs layout/check_rules.py on each (LU.b and the wide-line spacing rules); prints each rule's violations |
 | `make pex` | the core's C-only extraction, `signoff extract signoff/soutia_core.toml soutia_core` |
 | `make model` | compiles model/soutia.va with OpenVAF into build/model/ and runs the model bench at typ: the fitted parameters, both bandwidths, bw_err_pct and both run times |
 | `make rtl` | builds the sequencer's netlists (`make rtl-netlists`: Yosys, the OpenROAD flow into build/flow/ and the transistor netlist) and runs every logic check: the Icarus bench on the RTL and both netlists, the check on the cells' transistors, and the bench around the model with the reset test; prints the counts of passed checks, failures and unknown outputs |
@@ -161,14 +163,16 @@ OPEN means that all that failed is on the list of open items, signoff/pending, w
 CI prints. signoff/soutia_core.toml signs off the drawn core alone (DRC, LVS, its
 phase margin at typ, slow_cold and fast_hot, and a planted layout slip),
 signoff/soutia_bias.toml the drawn bias alone (DRC, LVS, and the current of a copy of
-M7 on BP against six times IBIAS, from benches/mirror.sp), signoff/soutia.toml the macro.
+M7 on BP against six times IBIAS, from benches/mirror.sp), signoff/soutia_afe.toml the
+drawn front end alone (DRC, LVS, and the bandwidth at typ, slow_hot and fast_hot),
+signoff/soutia.toml the macro.
 
 ## Benches
 
 Each bench is a plain ngspice deck in benches/, and the fixture that they share
 (supplies, VREF, the bench's IBIAS mirror, the photodiode, the ADC load) is in
-benches/fixture.sp. The small-signal benches simulate soutia_afe (stab: soutia_core
-with soutia_bias and the same loads, its Tian probe between OUT and FB) with bias_en
+benches/fixture.sp. The small-signal benches simulate soutia_afe (stab with its Tian
+probe between the separate OUT and FB pins, the others with both on VOUT) with bias_en
 and clamp_en held by kit inverters, and print no figure unless the clamp is off and the
 bias on. wake and supply run the whole macro, the Schmitt input and the routed
 sequencer included, on transistors. CLK is two pulse sources in series, each with half
