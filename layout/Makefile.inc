@@ -12,12 +12,16 @@ KLAYOUT_KIT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # afterwards.
 KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_KIT) $(KLAYOUT) -zz -r
 
-# DRAWN CORE
+# DRAWN CORE AND PD INPUT
 layout:
 	rm -f build/layout/soutia_core.gds
 	$(KLAYOUT_RUN) layout/soutia_core.py; status=$$?; rm -rf $$tmp; exit $$status
 	test -s build/layout/soutia_core.gds || { echo "layout: klayout drew no build/layout/soutia_core.gds"; exit 1; }
 	$(PYTHON) layout/check_rules.py build/layout/soutia_core.gds
+	rm -f build/layout/soutia_pdin.gds
+	$(KLAYOUT_RUN) layout/soutia_pdin.py; status=$$?; rm -rf $$tmp; exit $$status
+	test -s build/layout/soutia_pdin.gds || { echo "layout: klayout drew no build/layout/soutia_pdin.gds"; exit 1; }
+	$(PYTHON) layout/check_rules.py build/layout/soutia_pdin.gds
 
 # C-ONLY EXTRACTION
 pex: layout

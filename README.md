@@ -9,8 +9,9 @@ cycles, so that the output is settled when the LED pulse arrives.
 
 The analog core (amplifier, feedback network and clamp) is drawn: layout/soutia_core.py
 places the kit's devices with klayout.db, DRC and LVS are clean, and every row runs on
-its C-only extraction. The bias block and the PD input are not drawn yet and run from
-their netlists. The sequencer goes through the kit's stock OpenROAD flow (flow/), and
+its C-only extraction. The PD input is drawn as well (layout/soutia_pdin.py, 7.0 um by
+10.5 um) and signed off alone, but the macro's rows still run it from its netlist, as they
+do the bias block, which is not drawn yet. The sequencer goes through the kit's stock OpenROAD flow (flow/), and
 its routed netlist, clock-tree buffers included, runs on the kit's cell transistors.
 A Verilog-A model of the analog part (model/soutia.va) is fitted at each corner from
 block simulations of the extracted core and carries the sequencer's own bench.
@@ -47,7 +48,7 @@ block simulations of the extracted core and carries the sequencer's own bench.
 | soutia_core | circuits/soutia_core.spice, layout/soutia_core.py | amplifier, feedback and clamp, with OUT and FB as separate pins; drawn |
 | soutia_bias | circuits/soutia_bias.spice | PMOS mirror from IBIAS, power-down switches, sleep line |
 | soutia_afe | circuits/soutia_afe.spice | core and bias, OUT and FB joined |
-| soutia_pdin | circuits/soutia_pdin.spice | Schmitt input on PD, so that the sequencer and the bias act on one full-swing decision |
+| soutia_pdin | circuits/soutia_pdin.spice, layout/soutia_pdin.py | Schmitt input on PD, so that the sequencer and the bias act on one full-swing decision |
 | soutia_seq | rtl/soutia_seq.sv, flow/ | wake sequencer, routed by the stock OpenROAD flow into sg13g2 cells |
 | soutia | circuits/soutia.spice | the macro |
 
@@ -144,7 +145,7 @@ at cf6e70b.
 | `make corners` | every bench at every corner and at three crossings, from char/corners.toml, outside CI; prints signoff's table and writes doc/corners.md |
 | `make mc VDD=1.08` | the whole macro's wake with mismatch, 100 dies at slow_cold and at slow_hot, outside CI; prints the yield with its 95% bound and the offset's mean and 3 sigma, and writes doc/montecarlo.md. CHAR_JOBS sets the simulations run at once |
 | `make size` | the sizing procedure; prints each hand figure beside the simulated one at typ, slow_cold and slow_hot, and the device sizes |
-| `make layout` | draws soutia_core into build/layout/soutia_core.gds and runs layout/check_rules.py on it (LU.b and the wide-line spacing rules); prints each rule's violations |
+| `make layout` | draws soutia_core and soutia_pdin into build/layout/ and runs layout/check_rules.py on each (LU.b and the wide-line spacing rules); prints each rule's violations |
 | `make pex` | the core's C-only extraction, `signoff extract signoff/soutia_core.toml soutia_core` |
 | `make model` | compiles model/soutia.va with OpenVAF into build/model/ and runs the model bench at typ: the fitted parameters, both bandwidths, bw_err_pct and both run times |
 | `make rtl` | builds the sequencer's netlists (`make rtl-netlists`: Yosys, the OpenROAD flow into build/flow/ and the transistor netlist) and runs every logic check: the Icarus bench on the RTL and both netlists, the check on the cells' transistors, and the bench around the model with the reset test; prints the counts of passed checks, failures and unknown outputs |
@@ -160,7 +161,8 @@ environment in build/venv. Only a last line of SIGNOFF PASS is signed off. SIGNO
 OPEN means that all that failed is on the list of open items, signoff/pending, which
 CI prints. signoff/soutia_core.toml signs off the drawn core alone (DRC, LVS, its
 phase margin at typ, slow_cold and fast_hot, and a planted layout slip),
-signoff/soutia.toml the macro.
+signoff/soutia_pdin.toml the drawn PD input alone (DRC, LVS and the Schmitt input's
+hysteresis at the same corners, from benches/pdin.sp), and signoff/soutia.toml the macro.
 
 ## Benches
 
