@@ -1,6 +1,4 @@
-soutia follower: the clamped amplifier as a follower of VREF while it wakes
-.include circuits/soutia_afe.spice
-
+soutia follower: loop gain of the clamped amplifier as a follower of VREF, Tian probe at the pair's IIN gates
 .include benches/fixture.sp
 
 * CONTROLS
@@ -12,10 +10,24 @@ xinv_clamp clamp_en 0 vdd 0 sg13g2_inv_1
 * 2 uA, as applied before wake, flows through the OUT-to-IIN gate
 ipd iin 0 dc 2u
 
-xdut vdd 0 iin vref vout ibias bias_en clamp_en soutia_afe
+* TOP-LEVEL WIRE LOADS
+* the same as in soutia_afe
+cw_bp bp 0 40f
+cw_vout vout 0 50f
+cw_iin iin 0 50f
+cw_vref vref 0 30f
+
+* TIAN PROBE
+* The follower closes inside the core, through the OUT-to-IIN gate, so the probe
+* sits in a copy of the core whose input pair takes its IIN gates from a port of
+* their own. Voltage injection sets the gates' side less IIN, current goes into IIN.
+vprobe iin_gate iin dc 0 ac 1
+iprobe 0 iin dc 0 ac 0
+
+xcore vdd 0 iin vref vout vout bp clamp_en sleep iin_gate soutia_core_probed
+xbias vdd 0 ibias bp bias_en sleep soutia_bias
 
 .control
-alter vref_src ac = 1
 op
 
 * OPERATING POINT CHECK
@@ -27,24 +39,26 @@ let iref_ua = abs(i(vref_src)) * 1e6
 print v(vout) v(iin) iref_ua
 if clamp_on and bias_on and (iref_ua lt 1)
   ac dec 50 1k 1g
-  let gain_db = vdb(vout) - vdb(vref)
-  meas ac gain_low_db find gain_db at=1k
-  meas ac peak_db max gain_db
-  let peaking_db = peak_db - gain_low_db
-  let z3 = gain_low_db - 3
-  meas ac f3 when gain_db=z3 fall=1
-  let f3_mhz = f3 / 1e6
+  let v_iin_v = v(iin)
+  let v_gate_v = v(iin_gate)
+  alter vprobe ac = 0
+  alter iprobe ac = 1
+  ac dec 50 1k 1g
+  let tv = -ac1.v_iin_v / ac1.v_gate_v
+  let i_gate = -i(vprobe)
+  let ti = (1 - i_gate) / i_gate
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_deg = cph(loop) * 180 / pi
+  meas ac loop_dc_db find loop_db at=1k
 
-  * PHASE MARGIN FROM PEAKING
-  * second-order estimate: peaking gives the damping, the damping the margin
-  let mp = 10^(max(peaking_db, 1e-6) / 20)
-  let zeta2 = (1 - sqrt(1 - 1 / (mp * mp))) / 2
-  let zeta = sqrt(zeta2)
-  if peaking_db lt 0.01
-    let zeta = 0.7071
-  end
-  let pm_deg = atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta^4) - 2 * zeta^2)) * 180 / pi
-  print gain_low_db peaking_db f3_mhz pm_deg
+  * CROSSOVER AND MARGIN
+  * A loop that never falls through 0 dB leaves crossover_mhz and pm_deg unprinted.
+  meas ac fc when loop_db=0 fall=1
+  meas ac phase_fc find loop_deg at=fc
+  let pm_deg = 180 + phase_fc
+  let crossover_mhz = fc / 1e6
+  print loop_dc_db crossover_mhz pm_deg
 else
   echo operating point wrong: clamp_on $&clamp_on bias_on $&bias_on iref_ua $&iref_ua
 end

@@ -1,0 +1,94 @@
+import re
+import sys
+
+from model.fit import check_log, deck_text, signoff_environment
+from soutia import ngspice
+
+DECK = ngspice.REPOSITORY / "benches" / "follower.sp"
+CORE = "soutia_core"
+PROBED = "soutia_core_probed"
+GATE_PORT = "IIN_GATE"
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+AMPLIFIER = "soutia_amp"
+AMPLIFIER_INN = 4                   # token of IIN on an instance line of soutia_amp
+FIGURES = ["loop_dc_db", "crossover_mhz", "pm_deg"]
+
+
+def joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def probed_core(text):
+    """A copy of soutia_core whose input pair takes its IIN gates from the port IIN_GATE.
+
+    Works on the extraction (the pair's MOS gates on IIN) and on the schematic
+    (the INN pin of the soutia_amp instance).
+    """
+    lines = joined_lines(text)
+    starts = [k for k, line in enumerate(lines) if re.match(rf"^\.subckt\s+{CORE}\s", line, re.IGNORECASE)]
+    if len(starts) != 1:
+        raise ngspice.SimulationError(f"the netlist holds {len(starts)} definitions of {CORE}")
+    start = starts[0]
+    end = next((k for k in range(start, len(lines)) if re.match(r"^\.ends\b", lines[k], re.IGNORECASE)), None)
+    if end is None:
+        raise ngspice.SimulationError(f"{CORE} has no .ends")
+
+    header = lines[start].split()
+    body = []
+    moved = 0
+    for line in lines[start + 1:end]:
+        tokens = line.split()
+        if tokens and tokens[0][0] in "xX":
+            nodes = [token for token in tokens[1:] if "=" not in token]
+            model = nodes[-1].lower() if nodes else ""
+            if model in MOS_MODELS and len(nodes) == 5 and nodes[1].upper() == "IIN":
+                tokens[2] = GATE_PORT
+                moved += 1
+            elif model == AMPLIFIER and len(nodes) > AMPLIFIER_INN and nodes[AMPLIFIER_INN - 1].upper() == "IIN":
+                tokens[AMPLIFIER_INN] = GATE_PORT
+                moved += 1
+        body.append(" ".join(tokens))
+    if moved == 0:
+        raise ngspice.SimulationError(f"no gate of {CORE} sits on IIN, so the probe has nowhere to go")
+
+    return "\n".join([
+        f"* {CORE} with the input pair's IIN gates on a port of their own, written by soutia/follower.py",
+        " ".join([header[0], PROBED] + header[2:] + [GATE_PORT]),
+        *body,
+        f".ends {PROBED}",
+        "",
+    ]), moved
+
+
+def run_bench():
+    header, netlist, folder, _ = signoff_environment()
+    folder.mkdir(parents=True, exist_ok=True)
+    text = netlist.read_text()
+    core, moved = probed_core(text)
+    cells = folder / "follower_cells.spice"
+    cells.write_text(text + "\n" + core)
+    log = ngspice.run(deck_text(DECK, header, cells), "follower", folder)
+    check_log(log, "follower")
+    figures = ngspice.read_prints(log, FIGURES)
+    return [(name, figures[name]) for name in FIGURES] + [("probed_gates", moved)]
+
+
+def main():
+    try:
+        figures = run_bench()
+    except ngspice.SimulationError as error:
+        print(f"follower bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -177,7 +177,14 @@ of every edge (doc/failures.rst, "Timestep too small at clock edges"). The wake 
 also applies PD pulses of 0.5, 0.6 and 0.7 VDD and a full-swing pulse of 3 ns with
 READY high, and prints the largest output error while READY is high.
 
-Three benches are commands rather than decks:
+Four benches are commands rather than decks:
+
+- follower (soutia/follower.py) measures the loop gain of the clamped amplifier as a
+  follower of VREF, bias on and 2 uA through the OUT-to-IIN gate. That loop closes
+  inside the core, so the command copies the core from signoff's netlist with the input
+  pair's IIN gates on a port of their own and runs benches/follower.sp, whose Tian probe
+  sits between IIN and that port. It prints the low-frequency loop gain, crossover_mhz
+  and pm_deg, and prints no margin where the loop gain never crosses 0 dB.
 
 - model (model/fit.py) simulates the extracted core and the bias at the corner it is
   given (open loop broken between OUT and FB, the feedback admittance, noise and
