@@ -10,9 +10,9 @@ cycles, so that the output is settled when the LED pulse arrives.
 The analog core (amplifier, feedback network and clamp) and the bias are drawn:
 layout/soutia_core.py and layout/soutia_bias.py place the kit's devices with klayout.db,
 and layout/soutia_afe.py places the two side by side as soutia_afe, with MB in line
-with the core's output row and every wire between them drawn. DRC and LVS are clean,
-and every analog row runs on the C-only extraction of soutia_afe. The PD input is not
-drawn yet and runs from its netlist. The sequencer goes through the kit's stock OpenROAD flow (flow/), and
+with the core's output row and every wire between them drawn. The PD input is drawn as
+well (layout/soutia_pdin.py, 7.0 um by 10.5 um). DRC and LVS are clean, and every row
+runs on the C-only extractions of soutia_afe and soutia_pdin. The sequencer goes through the kit's stock OpenROAD flow (flow/), and
 its routed netlist, clock-tree buffers included, runs on the kit's cell transistors.
 A Verilog-A model of the analog part (model/soutia.va) is fitted at each corner from
 block simulations of the extracted core and carries the sequencer's own bench.
@@ -49,7 +49,7 @@ block simulations of the extracted core and carries the sequencer's own bench.
 | soutia_core | circuits/soutia_core.spice, layout/soutia_core.py | amplifier, feedback and clamp, with OUT and FB as separate pins; drawn |
 | soutia_bias | circuits/soutia_bias.spice, layout/soutia_bias.py | PMOS mirror from IBIAS, its diode closed through a 100 kOhm gate resistor, power-down switch, sleep line; drawn |
 | soutia_afe | circuits/soutia_afe.spice, layout/soutia_afe.py | core and bias, OUT and FB as separate pins; drawn |
-| soutia_pdin | circuits/soutia_pdin.spice | Schmitt input on PD, so that the sequencer and the bias act on one full-swing decision |
+| soutia_pdin | circuits/soutia_pdin.spice, layout/soutia_pdin.py | Schmitt input on PD, so that the sequencer and the bias act on one full-swing decision |
 | soutia_seq | rtl/soutia_seq.sv, flow/ | wake sequencer, routed by the stock OpenROAD flow into sg13g2 cells |
 | soutia | circuits/soutia.spice | the macro, which joins OUT and FB to VOUT |
 
@@ -146,7 +146,7 @@ at cf6e70b.
 | `make corners` | every bench at every corner and at three crossings, from char/corners.toml, outside CI; prints signoff's table and writes doc/corners.md |
 | `make mc VDD=1.08` | the whole macro's wake with mismatch, 100 dies at slow_cold and at slow_hot, outside CI; prints the yield with its 95% bound and the offset's mean and 3 sigma, and writes doc/montecarlo.md. CHAR_JOBS sets the simulations run at once |
 | `make size` | the sizing procedure; prints each hand figure beside the simulated one at typ, slow_cold and slow_hot, and the device sizes |
-| `make layout` | draws soutia_core, soutia_bias and soutia_afe into build/layout/ and runs layout/check_rules.py on each (LU.b and the wide-line spacing rules); prints each rule's violations |
+| `make layout` | draws soutia_core, soutia_pdin, soutia_bias and soutia_afe into build/layout/ and runs layout/check_rules.py on each (LU.b and the wide-line spacing rules); prints each rule's violations |
 | `make pex` | the core's C-only extraction, `signoff extract signoff/soutia_core.toml soutia_core` |
 | `make model` | compiles model/soutia.va with OpenVAF into build/model/ and runs the model bench at typ: the fitted parameters, both bandwidths, bw_err_pct and both run times |
 | `make rtl` | builds the sequencer's netlists (`make rtl-netlists`: Yosys, the OpenROAD flow into build/flow/ and the transistor netlist) and runs every logic check: the Icarus bench on the RTL and both netlists, the check on the cells' transistors, and the bench around the model with the reset test; prints the counts of passed checks, failures and unknown outputs |
@@ -162,10 +162,11 @@ environment in build/venv. Only a last line of SIGNOFF PASS is signed off. SIGNO
 OPEN means that all that failed is on the list of open items, signoff/pending, which
 CI prints. signoff/soutia_core.toml signs off the drawn core alone (DRC, LVS, its
 phase margin at typ, slow_cold and fast_hot, and a planted layout slip),
-signoff/soutia_bias.toml the drawn bias alone (DRC, LVS, and the current of a copy of
-M7 on BP against six times IBIAS, from benches/mirror.sp), signoff/soutia_afe.toml the
-drawn front end alone (DRC, LVS, and the bandwidth at typ, slow_hot and fast_hot),
-signoff/soutia.toml the macro.
+signoff/soutia_pdin.toml the drawn PD input alone (DRC, LVS and the Schmitt input's
+hysteresis at the same corners, from benches/pdin.sp), signoff/soutia_bias.toml the
+drawn bias alone (DRC, LVS, and the current of a copy of M7 on BP against six times
+IBIAS, from benches/mirror.sp), signoff/soutia_afe.toml the drawn front end alone (DRC,
+LVS, and the bandwidth at typ, slow_hot and fast_hot), and signoff/soutia.toml the macro.
 
 ## Benches
 
@@ -180,7 +181,14 @@ of every edge (doc/failures.rst, "Timestep too small at clock edges"). The wake 
 also applies PD pulses of 0.5, 0.6 and 0.7 VDD and a full-swing pulse of 3 ns with
 READY high, and prints the largest output error while READY is high.
 
-Three benches are commands rather than decks:
+Four benches are commands rather than decks:
+
+- follower (soutia/follower.py) measures the loop gain of the clamped amplifier as a
+  follower of VREF, bias on and 2 uA through the OUT-to-IIN gate. That loop closes
+  inside the core, so the command copies the core from signoff's netlist with the input
+  pair's IIN gates on a port of their own and runs benches/follower.sp, whose Tian probe
+  sits between IIN and that port. It prints the low-frequency loop gain, crossover_mhz
+  and pm_deg, and prints no margin where the loop gain never crosses 0 dB.
 
 - model (model/fit.py) simulates the extracted core and the bias at the corner it is
   given (open loop broken between OUT and FB, the feedback admittance, noise and
