@@ -6,6 +6,7 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from draw import LAYERS, TEXT, TM1, TRACK, WIRE, Drawing  # noqa: E402
+from soutia_bias import SUPPLY_TAPS  # noqa: E402
 
 BUILD = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "layout")
 OUTPUT = os.path.join(BUILD, "soutia_afe.gds")
@@ -140,8 +141,8 @@ def draw():
         d.label("Metal3", x, top - 0.3, name)
 
     # SUPPLY STRAPS
-    # along the bias's rails, tied at every gap between its Metal3 verticals
-    for name, columns in (("VDD", (23.9, 30.5, 32.5, 34.5)), ("VSS", (3.0, 12.0, 23.9, 30.5, 34.5))):
+    # along the bias's rails, tied where the bias leaves room for vias
+    for name, columns in SUPPLY_TAPS.items():
         _, y = at_bias(name)
         d.box("Metal4", 0.0, y - STRAP / 2, core_x, y + STRAP / 2)
         for x in columns:

@@ -18,30 +18,36 @@ SIZES = {
 }
 RG_SEGMENTS = 12                    # even, so that both ends of Rg are at its top
 RG_PITCH = 1.5
+RG_Y = 1.0                          # Rg under the devices
 
 # ROW HEIGHTS
 # MB's row, its rail and its well sit at the offsets of the core's M7 and M5 row
 # from the core's VDD, VSS and BP pins, so that the rails and the BP bar run on
 # straight across the boundary when the two cells abut.
-Y_ROW = 10.8                        # MB and the small PMOS
-Y_NMOS = 3.2
+Y_ROW = 28.8                        # MB and the small PMOS
+Y_NMOS = Y_ROW - 7.6
 RAIL_VDD = (Y_ROW - 2.5, Y_ROW - 0.9)
 RAIL_VSS = (Y_ROW - 10.2, Y_ROW - 8.65)
 WELL = (Y_ROW - 3.2, Y_ROW + SIZES["xmb"][0] + 0.6)
 TOP = Y_ROW + SIZES["xmb"][0] + 1.22
 
 # COLUMNS
-X_RG = 1.0
-X_SWITCH = 21.0                     # xms_n under xms_p
-X_INVERTER = 24.0                   # xmi_n under xmi_p
-X_PULLUP = 27.0
-X_MB = 29.5
-X_GATE = 20.3                       # Metal3 verticals
-X_BP = 22.4
-X_ENABLE = 25.4
-X_SLEEP = 26.3
-X_IBIAS = 28.6
+X_RG = 0.45
+X_SWITCH = 1.6                      # xms_n under xms_p
+X_INVERTER = 4.6                    # xmi_n under xmi_p
+X_PULLUP = 7.6
+X_MB = 10.1
+X_GATE = 0.9                        # Metal3 verticals
+X_BP = 3.0
+X_ENABLE = 6.0
+X_SLEEP = 6.9
+X_IBIAS = 9.2
 Y_IBIAS = Y_ROW + 4.8               # Metal2 along MB's drains
+
+# SUPPLY TAPS
+# columns where a level above can drop vias onto the rails, clear of the Metal2
+# and Metal3 that cross them
+SUPPLY_TAPS = {"VDD": (4.5, 11.1, 13.1, 15.1), "VSS": (4.5, 11.1, 13.1, 15.1)}
 
 OUTPUT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "layout", "soutia_bias.gds")
 
@@ -57,7 +63,7 @@ def draw():
     # GATE RESISTOR
     rg_w, rg_l = SIZES["xrg"]
     segment = rg_l / RG_SEGMENTS
-    rg_y = Y_NMOS - 0.2
+    rg_y = RG_Y
     resistor = d.pcell("rppd", w=size(rg_w), l=size(segment), b="0")
     for i in range(RG_SEGMENTS):
         d.place(resistor, X_RG + i * RG_PITCH, rg_y)
@@ -142,14 +148,14 @@ def draw():
         device.tap(0, y)
         d.hline("Metal2", X_GATE, device.sx(0), y)
         d.via(X_GATE, y, "Metal2", "Metal3")
-    d.vline("Metal3", X_GATE, y_low[0], rg_head)
+    d.vline("Metal3", X_GATE, rg_head, y_low[1])
     d.via(rg_gate, rg_head, "Metal1", "Metal3")
     d.hline("Metal3", rg_gate, X_GATE, rg_head)
 
     # IBIAS
     d.via(rg_ibias, rg_head, "Metal1", "Metal2")
     d.vline("Metal2", rg_ibias, Y_IBIAS, rg_head)
-    d.hline("Metal2", rg_ibias, mb.sx(mb.ng - 1), Y_IBIAS)
+    d.hline("Metal2", X_IBIAS, rg_ibias, Y_IBIAS)
     d.via(X_IBIAS, Y_IBIAS, "Metal2", "Metal3")
     d.vline("Metal3", X_IBIAS, Y_IBIAS, TOP - 0.15)
 

@@ -121,7 +121,7 @@ figures.
 | IIN | input | photodiode cathode, current into the macro; held at VREF by the loop. While clamped at wake it rises up to 0.27 V (typ) and 0.33 V (slow_cold) above VREF for about 100 ns |
 | VREF | input | 0.45 V reference. While clamped at wake it carries at most 4.2 uA; at sleep entry OUT and the ADC load return at most 0.86 pC into it (sign-off run of cf6e70b), which arrived as a pulse of 134 uA for 10 ns at typ and 70 uA for 18 ns at slow_cold in the runs of doc/wake_waveforms.md. Asleep it carries the photocurrent |
 | VOUT | output | VREF plus 100 kOhm times the photocurrent, drives the ADC's 1 pF sampling load |
-| IBIAS | input | 10 uA drawn out of the macro by an NMOS mirror, stopped in power-down. Awake the pin sits at BP, 0.80 V at typ, 0.61 V at slow_cold, 0.66 V at slow_hot and 1.00 V at fast_hot. At wake the current out of the pin peaks at 10.8 to 12.1 uA over the corners, because MB's gate closes onto it through 100 kOhm. Capacitance on the pin slows BP: with 300 fF added, BP settles to 1 mV in 330 ns at slow_cold, still before the clamp opens |
+| IBIAS | input | 10 uA drawn out of the macro by an NMOS mirror, stopped in power-down. Awake the pin sits at BP, 0.80 V at typ, 0.61 V at slow_cold, 0.66 V at slow_hot and 1.00 V at fast_hot. At wake the current out of the pin peaks at 11.3 to 12.9 uA over the corners on the extracted soutia_afe (at most 20 uA, the project's own row), because MB's gate closes onto it through 100 kOhm. Capacitance on the pin slows BP: with 300 fF added, BP settles to 1 mV in 330 ns at slow_cold, still before the clamp opens |
 | PD | input | power-down, active high, asynchronous, through a Schmitt input (0.65 to 0.82 V rising, 0.38 to 0.56 V falling over the corners). It must be high while VDD comes up. A pulse that crosses the rising threshold restarts the wake, and READY falls before the output moves |
 | CLK | input | 8 MHz wake clock, may run in power-down |
 | READY | output | rises on the 16th rising CLK edge after PD falls (17th where PD falls near an edge), falls at once when PD rises |
