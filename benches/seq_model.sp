@@ -1,14 +1,15 @@
 soutia seq_model: the sequencer in Icarus around the Verilog-A model, wake, sleep, stopped clock and PD glitches
-.param vdd=1.2
 .include benches/fixture.sp
 .include circuits/soutia_pdin.spice
 
 * ANALOG PART
-* Parameters of the model bench's fit at typ (a0 57.7 dB), passed in place of the
-* model's defaults.
-.model soutia_typ soutia a0=767 p1=11.6k p2=32.5meg rf=99.5k cf=1.06p cin=0.186p
-+ en=26.6n fc=197k vos=-0.07m idd=73.7u
-nafe vdd 0 iin vref vout ibias bias_en clamp_en soutia_typ
+* The fit_* parameters come from the model bench's fit of the extracted core and the
+* bias, which soutia/rtlbench.py runs at the same corner just before this deck. The
+* deck gives them no values of its own, so it cannot run on a stale fit.
+.model soutia_fit soutia a0={fit_a0} p1={fit_p1} p2={fit_p2} rf={fit_rf} cf={fit_cf}
++ cin={fit_cin} en={fit_en} fc={fit_fc} vos={fit_vos} idd={fit_idd}
+.csparam fit_rf={fit_rf}
+nafe vdd 0 iin vref vout ibias bias_en clamp_en soutia_fit
 
 * POWER-DOWN INPUT
 xpdin vdd 0 pd pd_int soutia_pdin
@@ -76,7 +77,7 @@ let vhalf = v(vdd)[0] / 2
 let settle = 2n                     $ outputs follow a PD decision within this time
 let edge_window = 2n                $ clamp_en and READY follow their CLK edge within this time
 let near_edge = 5n                  $ a wake this close to a CLK edge may count one edge late
-let expected_out = 99.5e3 * 2e-6    $ rf of the fit times the photocurrent
+let expected_out = fit_rf * 2e-6    $ rf of the fit times the photocurrent
 let failures = 0
 let checks = 0
 

@@ -77,8 +77,11 @@ rtl-cells: $(RTL_BUILD)/soutia_seq.spice benches/seq_cells.sp
 	awk -f benches/seq_cells.awk $(RTL_BUILD)/seq_cells.log
 
 # BENCH AROUND THE MODEL AND RESET TEST
-# The same runner as the rtl command bench of signoff/soutia.toml, here failing on
-# any failed check or unknown output.
-rtl-bench: $(RTL_BUILD)/soutia_seq_routed.v
+# The rtl command bench of signoff/soutia.toml. It fits the model on the extracted core
+# and the bias first, so it runs through signoff, and here fails on any failed check or
+# unknown output.
+rtl-bench: $(RTL_BUILD)/soutia_seq_routed.v layout
 	$(RTL_NEED_PDK)
-	python3 -m soutia.rtlbench --work $(RTL_BUILD)/bench --must-pass
+	mkdir -p $(RTL_BUILD)
+	$(SIGNOFF) sim signoff/soutia.toml rtl --corner typ | tee $(RTL_BUILD)/bench.log; test $${PIPESTATUS[0]} -eq 0
+	grep -Eq '^rtl typ: .* failures=0, reset_unknowns=0,' $(RTL_BUILD)/bench.log

@@ -8,6 +8,7 @@ import sys
 import time
 from pathlib import Path
 
+from model.fit import FitError, fit_blocks, signoff_environment
 from soutia import ngspice
 
 REPOSITORY = ngspice.REPOSITORY
@@ -119,12 +120,13 @@ def compile_model(folder):
 
 # SELF-CHECKING BENCH AROUND THE MODEL
 
-def deck_text(osdi):
-    """benches/seq_model.sp with the typical corner, absolute includes and the model's OSDI."""
+def deck_text(osdi, header, parameters):
+    """benches/seq_model.sp with signoff's corner, the fitted parameters, absolute includes and the model's OSDI."""
     if not DECK.is_file():
         raise BenchError(f"deck missing: {DECK}")
     title, *body = DECK.read_text().splitlines()
-    lines = [title, ngspice.model_lines(ngspice.CORNERS["typ"])]
+    lines = [title, f".include {header}"]
+    lines += [f".param fit_{name}={value:.6g}" for name, value in parameters.items()]
     for line in body:
         include = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
         if include:
@@ -138,7 +140,16 @@ def deck_text(osdi):
     return "\n".join(lines) + "\n"
 
 
-def model_bench(folder):
+def fitted_parameters(header, netlist, folder, temperature):
+    # The model bench's own fit, on the same extracted core and bias at the same corner
+    try:
+        parameters, _ = fit_blocks(header, netlist, folder, temperature)
+    except (ngspice.SimulationError, FitError) as error:
+        raise BenchError(f"model fit: {error}") from error
+    return parameters
+
+
+def model_bench(folder, header, parameters):
     log = compile_icarus([COSIM, RTL], "soutia_seq_cosim", folder / COSIM_TARGET, folder, specify=True)
     if "Omitting $sdf_annotate" in log:
         raise BenchError("iverilog left out the delay cells' annotation")
@@ -147,7 +158,7 @@ def model_bench(folder):
     shutil.copyfile(DELAYS, folder / DELAYS_TARGET)
     osdi = compile_model(folder)
     try:
-        log = ngspice.run(deck_text(osdi), "seq_model", folder)
+        log = ngspice.run(deck_text(osdi, header, parameters), "seq_model", folder)
     except ngspice.SimulationError as error:
         raise BenchError(str(error)) from error
     check_cosim_log(log, "seq_model")
@@ -167,12 +178,15 @@ def reset_test(design, name, folder):
 
 # BENCH
 
-def run_bench(folder):
+def run_bench(folder, header, netlist, temperature):
     folder.mkdir(parents=True, exist_ok=True)
     figures = []
     start = time.perf_counter()
 
-    failures, checks = model_bench(folder)
+    parameters = fitted_parameters(header, netlist, folder / "fit", temperature)
+    figures += [("fit_a0_db", round(20 * math.log10(parameters["a0"]), 2)),
+                ("fit_rf_kohm", round(parameters["rf"] / 1e3, 3))]
+    failures, checks = model_bench(folder, header, parameters)
     figures += [("seq_model_failures", failures), ("seq_model_checks", checks)]
     total_failures = failures
     total_unknowns = 0
@@ -192,8 +206,6 @@ def main(argv):
     parser = argparse.ArgumentParser(
         description="Run the sequencer's bench around the model and its reset test in Icarus.")
     parser.add_argument("--work", help="run folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--must-pass", action="store_true",
-                        help="exit 1 when any check fails or any output is unknown")
     args = parser.parse_args(argv[1:])
 
     if args.work:
@@ -203,12 +215,13 @@ def main(argv):
     else:
         raise BenchError("give --work or set SIGNOFF_DIR")
 
-    figures = run_bench(folder.resolve())
+    try:
+        header, netlist, _, temperature = signoff_environment()
+    except ngspice.SimulationError as error:
+        raise BenchError(f"{error}; the fit needs signoff's netlists (make rtl-bench runs signoff sim)") from error
+    figures = run_bench(folder.resolve(), header, netlist, temperature)
     for name, value in figures:
         print(f"{name} = {value}")
-    values = dict(figures)
-    if args.must_pass and values["failures"] + values["reset_unknowns"] > 0:
-        return 1
     return 0
 
 

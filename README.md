@@ -191,12 +191,15 @@ Four benches are commands rather than decks:
   offset), fits the Verilog-A model's parameters, and runs the ac bench's fixture on
   the model and on the transistors. It prints the fitted parameters, both bandwidths,
   bw_err_pct and both run times.
-- rtl (soutia/rtlbench.py) runs the sequencer in Icarus through ngspice's d_cosim
-  around the Verilog-A model and the Schmitt input (benches/seq_model.sp: two wakes, a
+- rtl (soutia/rtlbench.py) first fits the Verilog-A model as the model bench does, on
+  the extracted core and the bias at typ, and passes the fitted parameters to
+  benches/seq_model.sp, which has no values of its own. It then runs the sequencer in
+  Icarus through ngspice's d_cosim around that model and the Schmitt input (two wakes, a
   clock that stops, full-swing and partial PD pulses; clamp and READY edges, and the
-  output within 1% whenever READY is high), and the reset test
-  (benches/soutia_seq_reset_tb.sv, PD high from power-up, on the RTL and the routed
-  netlist). It prints failures and reset_unknowns.
+  output within 1% of the fitted Rf times 2 uA whenever READY is high), and the reset
+  test (benches/soutia_seq_reset_tb.sv, PD high from power-up, on the RTL and the routed
+  netlist). It prints the fit's a0 and Rf, failures and reset_unknowns. make rtl-bench
+  runs it through `signoff sim`, since the fit needs signoff's netlists.
 - flow (soutia/flowcheck.py) runs flow/run.sh, the stock OpenROAD flow, in its own
   folder, takes the detailed router's violation count, and times the routed design
   with its parasitics at the slow and the fast corner, one corner a session, with 5%
