@@ -14,11 +14,14 @@ export SLOW_LIB_FILES = $(LIB_DIR)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # FLOORPLAN
+# Ten rows of 76 sites hold the synthesised 680 um2 at about half utilisation,
+# with room for the clock tree and the hold buffers. The margin below the rows
+# leaves the pins a clear way in.
 export PRE_FLOORPLAN_TCL = $(SOUTIA_DIR)/flow/keep_delays.tcl
-# The platform's grid puts a VDD and a VSS strap 37.8 um apart at 13.6 um into the
-# core, so the core must be at least 53.6 um square. Its ring needs 16.5 um around it.
-export DIE_AREA  = 0 0 90.00 94.00
-export CORE_AREA = 17.28 18.90 72.00 75.60
+export DIE_AREA      = 0 0 39.36 42.84
+export CORE_AREA     = 1.44 3.78 37.92 41.58
+export PDN_TCL       = $(SOUTIA_DIR)/flow/pdn.tcl
+export IO_CONSTRAINTS = $(SOUTIA_DIR)/flow/io.tcl
 
 # CLOCK TREE
 # The kit's Liberty limits every fanout to 8, clock nets included.
@@ -27,6 +30,7 @@ export CTS_BUF_DISTANCE  = 100
 export HOLD_SLACK_MARGIN = 0.05
 
 # FILL
-# Decap cells are left out because they break rule M1.b.
+# Decap cells are left out because they break rule M1.b. Metal fill is left to the
+# chip, since the macro runs its own supply straps over the block.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-export USE_FILL   = 1
+export USE_FILL   = 0

@@ -23,7 +23,8 @@ $(RTL_BUILD)/soutia_seq.v $(RTL_BUILD)/soutia_seq.json &: rtl/soutia_seq.sv rtl/
 	mkdir -p $(RTL_BUILD)
 	TMPDIR=/tmp yosys -q -l $(RTL_BUILD)/synth.log -c rtl/synth.tcl
 
-$(FLOW_RESULTS)/6_final.v: rtl/soutia_seq.sv flow/config.mk flow/soutia_seq.sdc flow/run.sh flow/keep_delays.tcl
+$(FLOW_RESULTS)/6_final.v: rtl/soutia_seq.sv flow/config.mk flow/soutia_seq.sdc flow/run.sh flow/keep_delays.tcl \
+                           flow/pdn.tcl flow/io.tcl
 	$(RTL_NEED_PDK)
 	$(RTL_NEED_FLOW)
 	bash flow/run.sh $(FLOW_BUILD)
