@@ -9,6 +9,7 @@ all: rtl
 
 include rtl/Makefile.inc
 include layout/Makefile.inc
+include flow/Makefile.inc
 include char/Makefile.inc
 include model/Makefile.inc
 include doc/Makefile.inc
@@ -26,7 +27,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # EVERYTHING FROM SOURCE, THEN SIGN-OFF
-check: rtl layout test
+check: rtl layout lef test
 	@failed=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; mkdir -p build; \
 	    $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \

@@ -4,7 +4,8 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 : "${PDK_ROOT:?PDK_ROOT is not set}"
-[ $# -eq 1 ] || { echo "usage: flow/run.sh WORK_DIR" >&2; exit 2; }
+[ $# -eq 1 ] || [ $# -eq 2 ] || { echo "usage: flow/run.sh WORK_DIR [CONFIG]" >&2; exit 2; }
+config=$(realpath "${2:-$root/flow/config.mk}")
 
 mkdir -p "$1"
 work=$(cd "$1" && pwd)
@@ -23,7 +24,7 @@ export TMPDIR=/tmp
 cd "$work"
 rm -rf logs objects reports results
 start=$(date +%s)
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" OR_SEED=42 NUM_CORES=2 \
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" OR_SEED=42 NUM_CORES=2 \
     finish > flow.log 2>&1 \
     || { tail -n 40 flow.log >&2; echo "flow/run.sh: flow failed, see $work/flow.log" >&2; exit 1; }
 echo "flow/run.sh: finished in $(( $(date +%s) - start )) s in $work"
