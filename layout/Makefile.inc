@@ -15,20 +15,20 @@ MAGIC_RC     = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_KIT) $(KLAYOUT) -zz -r
 
 # DRAWN CELLS, THEN THE MACRO
-# The macro places the routed sequencer, so the flow runs first.
+# soutia_afe places the core and the bias from their GDS, and the macro places
+# soutia_afe, soutia_pdin and the routed sequencer, so the flow runs first and
+# the macro is drawn last.
+LAYOUT_CELLS := soutia_core soutia_pdin soutia_bias soutia_afe soutia
+
 layout: $(FLOW_RESULTS)/6_final.v
-	rm -f build/layout/soutia_core.gds
-	$(KLAYOUT_RUN) layout/soutia_core.py; status=$$?; rm -rf $$tmp; exit $$status
-	test -s build/layout/soutia_core.gds || { echo "layout: klayout drew no build/layout/soutia_core.gds"; exit 1; }
-	$(PYTHON) layout/check_rules.py build/layout/soutia_core.gds
-	rm -f build/layout/soutia_pdin.gds
-	$(KLAYOUT_RUN) layout/soutia_pdin.py; status=$$?; rm -rf $$tmp; exit $$status
-	test -s build/layout/soutia_pdin.gds || { echo "layout: klayout drew no build/layout/soutia_pdin.gds"; exit 1; }
-	$(PYTHON) layout/check_rules.py build/layout/soutia_pdin.gds
-	rm -f build/layout/soutia.gds
-	$(KLAYOUT_RUN) layout/soutia.py; status=$$?; rm -rf $$tmp; exit $$status
-	test -s build/layout/soutia.gds || { echo "layout: klayout drew no build/layout/soutia.gds"; exit 1; }
-	$(PYTHON) layout/check_rules.py build/layout/soutia.gds
+	@for cell in $(LAYOUT_CELLS); do \
+	    rm -f build/layout/$$cell.gds; \
+	    $(KLAYOUT_RUN) layout/$$cell.py; status=$$?; rm -rf $$tmp; \
+	    test $$status -eq 0 || exit $$status; \
+	    test -s build/layout/$$cell.gds || { echo "layout: klayout drew no build/layout/$$cell.gds"; exit 1; }; \
+	    echo "$(PYTHON) layout/check_rules.py build/layout/$$cell.gds"; \
+	    $(PYTHON) layout/check_rules.py build/layout/$$cell.gds || exit 1; \
+	done
 
 # LEF ABSTRACT
 lef: layout

@@ -7,11 +7,12 @@ more than 1 MHz of bandwidth, from a 1.2 V supply. A power-down pin stops every
 analog current, and a small sequencer wakes the macro in a fixed number of clock
 cycles, so that the output is settled when the LED pulse arrives.
 
-The analog core (amplifier, feedback network and clamp) is drawn: layout/soutia_core.py
-places the kit's devices with klayout.db, DRC and LVS are clean, and every row runs on
-its C-only extraction. The PD input is drawn as well (layout/soutia_pdin.py, 7.0 um by
-10.5 um) and signed off alone, but the macro's rows still run it from its netlist, as they
-do the bias block, which is not drawn yet. The sequencer goes through the kit's stock OpenROAD flow (flow/), and
+The analog core (amplifier, feedback network and clamp) and the bias are drawn:
+layout/soutia_core.py and layout/soutia_bias.py place the kit's devices with klayout.db,
+and layout/soutia_afe.py places the two side by side as soutia_afe, with MB in line
+with the core's output row and every wire between them drawn. The PD input is drawn as
+well (layout/soutia_pdin.py, 7.0 um by 10.5 um). DRC and LVS are clean, and every row
+runs on the C-only extractions of soutia_afe and soutia_pdin. The sequencer goes through the kit's stock OpenROAD flow (flow/), and
 its routed netlist, clock-tree buffers included, runs on the kit's cell transistors.
 A Verilog-A model of the analog part (model/soutia.va) is fitted at each corner from
 block simulations of the extracted core and carries the sequencer's own bench.
@@ -46,11 +47,11 @@ block simulations of the extracted core and carries the sequencer's own bench.
 | soutia_fb | circuits/soutia_fb.spice | rppd Rf of 100 kOhm with a cap_cmim Cf across it |
 | soutia_clamp | circuits/soutia_clamp.spice | gate from OUT to VREF on the sleep line, gate from OUT to IIN on clamp_en |
 | soutia_core | circuits/soutia_core.spice, layout/soutia_core.py | amplifier, feedback and clamp, with OUT and FB as separate pins; drawn |
-| soutia_bias | circuits/soutia_bias.spice | PMOS mirror from IBIAS, power-down switches, sleep line |
-| soutia_afe | circuits/soutia_afe.spice | core and bias, OUT and FB joined |
+| soutia_bias | circuits/soutia_bias.spice, layout/soutia_bias.py | PMOS mirror from IBIAS, its diode closed through a 100 kOhm gate resistor, power-down switch, sleep line; drawn |
+| soutia_afe | circuits/soutia_afe.spice, layout/soutia_afe.py | core and bias, OUT and FB as separate pins; drawn |
 | soutia_pdin | circuits/soutia_pdin.spice, layout/soutia_pdin.py | Schmitt input on PD, so that the sequencer and the bias act on one full-swing decision |
 | soutia_seq | rtl/soutia_seq.sv, flow/ | wake sequencer, routed by the stock OpenROAD flow into sg13g2 cells |
-| soutia | circuits/soutia.spice | the macro |
+| soutia | circuits/soutia.spice | the macro, which joins OUT and FB to VOUT |
 
 ## Results
 
@@ -120,7 +121,7 @@ figures.
 | IIN | input | photodiode cathode, current into the macro; held at VREF by the loop. While clamped at wake it rises up to 0.27 V (typ) and 0.33 V (slow_cold) above VREF for about 100 ns |
 | VREF | input | 0.45 V reference. While clamped at wake it carries at most 4.2 uA; at sleep entry OUT and the ADC load return at most 0.86 pC into it (sign-off run of cf6e70b), which arrived as a pulse of 134 uA for 10 ns at typ and 70 uA for 18 ns at slow_cold in the runs of doc/wake_waveforms.md. Asleep it carries the photocurrent |
 | VOUT | output | VREF plus 100 kOhm times the photocurrent, drives the ADC's 1 pF sampling load |
-| IBIAS | input | 10 uA drawn out of the macro by an NMOS mirror, stopped in power-down. At wake the source takes a pulse of 165 uA at typ and 100 uA at slow_cold, 0.09 pC over about 19 ns, as BP joins it (doc/wake_waveforms.md) |
+| IBIAS | input | 10 uA drawn out of the macro by an NMOS mirror, stopped in power-down. Awake the pin sits at BP, 0.80 V at typ, 0.61 V at slow_cold, 0.66 V at slow_hot and 1.00 V at fast_hot. At wake the current out of the pin peaks at 10.8 to 12.1 uA over the corners, because MB's gate closes onto it through 100 kOhm. Capacitance on the pin slows BP: with 300 fF added, BP settles to 1 mV in 330 ns at slow_cold, still before the clamp opens |
 | PD | input | power-down, active high, asynchronous, through a Schmitt input (0.65 to 0.82 V rising, 0.38 to 0.56 V falling over the corners). It must be high while VDD comes up. A pulse that crosses the rising threshold restarts the wake, and READY falls before the output moves |
 | CLK | input | 8 MHz wake clock, may run in power-down |
 | READY | output | rises on the 16th rising CLK edge after PD falls (17th where PD falls near an edge), falls at once when PD rises |
@@ -145,7 +146,7 @@ at cf6e70b.
 | `make corners` | every bench at every corner and at three crossings, from char/corners.toml, outside CI; prints signoff's table and writes doc/corners.md |
 | `make mc VDD=1.08` | the whole macro's wake with mismatch, 100 dies at slow_cold and at slow_hot, outside CI; prints the yield with its 95% bound and the offset's mean and 3 sigma, and writes doc/montecarlo.md. CHAR_JOBS sets the simulations run at once |
 | `make size` | the sizing procedure; prints each hand figure beside the simulated one at typ, slow_cold and slow_hot, and the device sizes |
-| `make layout` | draws soutia_core and soutia_pdin into build/layout/ and runs layout/check_rules.py on each (LU.b and the wide-line spacing rules); prints each rule's violations |
+| `make layout` | draws soutia_core, soutia_pdin, soutia_bias and soutia_afe into build/layout/ and runs layout/check_rules.py on each (LU.b and the wide-line spacing rules); prints each rule's violations |
 | `make pex` | the core's C-only extraction, `signoff extract signoff/soutia_core.toml soutia_core` |
 | `make model` | compiles model/soutia.va with OpenVAF into build/model/ and runs the model bench at typ: the fitted parameters, both bandwidths, bw_err_pct and both run times |
 | `make rtl` | builds the sequencer's netlists (`make rtl-netlists`: Yosys, the OpenROAD flow into build/flow/ and the transistor netlist) and runs every logic check: the Icarus bench on the RTL and both netlists, the check on the cells' transistors, and the bench around the model with the reset test; prints the counts of passed checks, failures and unknown outputs |
@@ -162,14 +163,17 @@ OPEN means that all that failed is on the list of open items, signoff/pending, w
 CI prints. signoff/soutia_core.toml signs off the drawn core alone (DRC, LVS, its
 phase margin at typ, slow_cold and fast_hot, and a planted layout slip),
 signoff/soutia_pdin.toml the drawn PD input alone (DRC, LVS and the Schmitt input's
-hysteresis at the same corners, from benches/pdin.sp), and signoff/soutia.toml the macro.
+hysteresis at the same corners, from benches/pdin.sp), signoff/soutia_bias.toml the
+drawn bias alone (DRC, LVS, and the current of a copy of M7 on BP against six times
+IBIAS, from benches/mirror.sp), signoff/soutia_afe.toml the drawn front end alone (DRC,
+LVS, and the bandwidth at typ, slow_hot and fast_hot), and signoff/soutia.toml the macro.
 
 ## Benches
 
 Each bench is a plain ngspice deck in benches/, and the fixture that they share
 (supplies, VREF, the bench's IBIAS mirror, the photodiode, the ADC load) is in
-benches/fixture.sp. The small-signal benches simulate soutia_afe (stab: soutia_core
-with soutia_bias and the same loads, its Tian probe between OUT and FB) with bias_en
+benches/fixture.sp. The small-signal benches simulate soutia_afe (stab with its Tian
+probe between the separate OUT and FB pins, the others with both on VOUT) with bias_en
 and clamp_en held by kit inverters, and print no figure unless the clamp is off and the
 bias on. wake and supply run the whole macro, the Schmitt input and the routed
 sequencer included, on transistors. CLK is two pulse sources in series, each with half
@@ -177,7 +181,14 @@ of every edge (doc/failures.rst, "Timestep too small at clock edges"). The wake 
 also applies PD pulses of 0.5, 0.6 and 0.7 VDD and a full-swing pulse of 3 ns with
 READY high, and prints the largest output error while READY is high.
 
-Three benches are commands rather than decks:
+Four benches are commands rather than decks:
+
+- follower (soutia/follower.py) measures the loop gain of the clamped amplifier as a
+  follower of VREF, bias on and 2 uA through the OUT-to-IIN gate. That loop closes
+  inside the core, so the command copies the core from signoff's netlist with the input
+  pair's IIN gates on a port of their own and runs benches/follower.sp, whose Tian probe
+  sits between IIN and that port. It prints the low-frequency loop gain, crossover_mhz
+  and pm_deg, and prints no margin where the loop gain never crosses 0 dB.
 
 - model (model/fit.py) simulates the extracted core and the bias at the corner it is
   given (open loop broken between OUT and FB, the feedback admittance, noise and
