@@ -14,12 +14,13 @@ export SLOW_LIB_FILES = $(LIB_DIR)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # FLOORPLAN
-# Ten rows of 76 sites hold the synthesised 680 um2 at about half utilisation,
-# with room for the clock tree and the hold buffers. The margin below the rows
-# leaves the pins a clear way in.
+# Thirteen rows of 60 sites hold the synthesised 680 um2 at about half
+# utilisation, with room for the clock tree and the hold buffers. The block is
+# tall and narrow to stand beside the analog part of the macro, and the margin
+# east of the rows leaves the pins a clear way in.
 export PRE_FLOORPLAN_TCL = $(SOUTIA_DIR)/flow/keep_delays.tcl
-export DIE_AREA      = 0 0 39.36 42.84
-export CORE_AREA     = 1.44 3.78 37.92 41.58
+export DIE_AREA      = 0 0 32.16 51.66
+export CORE_AREA     = 1.44 1.26 30.24 50.40
 export PDN_TCL       = $(SOUTIA_DIR)/flow/pdn.tcl
 export IO_CONSTRAINTS = $(SOUTIA_DIR)/flow/io.tcl
 

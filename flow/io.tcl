@@ -1,10 +1,10 @@
-# PINS ON THE SOUTH EDGE
-# The block sits above the analog part of the macro, so every pin faces it. Pins
-# are on Metal2 tracks (0.42 um pitch from the die's origin), eight tracks apart.
-set pitch 0.42
+# PINS ON THE EAST EDGE
+# The block sits beside the analog part of the macro, so every pin faces it. Pins
+# are on Metal3 tracks (0.48 um pitch from the die's origin), seven tracks apart.
+set pitch 0.48
 set first 12
-foreach name {PD CLK READY bias_en clamp_en} {
-    place_pin -pin_name $name -layer Metal2 -location [list [expr {$first * $pitch}] 0.0] \
-        -pin_size {0.2 0.8}
-    incr first 8
+foreach name {clamp_en bias_en READY CLK PD} {
+    place_pin -pin_name $name -layer Metal3 -location [list 32.16 [expr {$first * $pitch}]] \
+        -pin_size {0.8 0.2}
+    incr first 7
 }

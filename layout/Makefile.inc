@@ -40,9 +40,12 @@ lef: layout
 	test -s build/lef/soutia.lef || { cat build/lef/soutia.log; echo "lef: Magic wrote no build/lef/soutia.lef"; exit 1; }
 
 # C-ONLY EXTRACTION
+# The macro's pin wires are the difference between the two outer extractions.
 pex: layout
 	$(SIGNOFF) extract signoff/soutia_core.toml soutia_core
+	$(SIGNOFF) extract signoff/soutia_afe.toml soutia_afe
 	$(SIGNOFF) extract signoff/soutia_macro.toml soutia
+	$(PYTHON) -m soutia.pinwires build/extracted/soutia.spice build/extracted/soutia_afe.spice
 
 # PICTURE FOR THE DOCUMENTS
 layout-plot: layout

@@ -24,13 +24,19 @@ PITCH_H = 0.48
 PIN_LENGTH = 2.0                    # labelled stretch of each pin wire at the edge
 
 # FLOORPLAN
-STRAP = 3.0                         # TopMetal1 supply straps
-STRAP_GAP = 2.0
-LEFT = 2 * STRAP + STRAP_GAP + 3.5  # left column: straps and the way in of the left pins
-BOTTOM = 4.0                        # strip under soutia_afe for the FB join
-RIGHT = 7.0                         # right column: analog pins
-TRACK = 1.44                        # channel track pitch, three router tracks
-GAP = 1.0
+MARGIN = 0.5
+BOTTOM = 1.0
+JOG = 0.9                           # pitch of the jogs in the right column
+COLUMN = 1.26                       # channel column pitch, three router tracks
+TRACK = 1.44                        # track pitch above soutia_afe, three router tracks
+STRAP = 2.2                         # TopMetal1 supply straps
+STRAP_GAP = 1.64
+
+
+def fail(message):
+    # klayout -zz drops the message of a SystemExit, so it is printed first.
+    print(f"soutia: {message}", file=sys.stderr)
+    raise SystemExit(1)
 
 
 def on_grid(value, pitch, up=False):
@@ -44,12 +50,12 @@ class Block:
     def __init__(self, drawing, name):
         path = CHILDREN[name]
         if not os.path.exists(path):
-            raise SystemExit(f"{os.path.relpath(path, ROOT)} is missing; it is drawn before soutia")
+            fail(f"{os.path.relpath(path, ROOT)} is missing; it is drawn before soutia")
         source = pya.Layout()
         source.read(path)
         top = source.cell(name)
         if top is None:
-            raise SystemExit(f"{os.path.relpath(path, ROOT)} has no cell {name}")
+            fail(f"{os.path.relpath(path, ROOT)} has no cell {name}")
 
         # Each child keeps its own hierarchy. copy_tree gives colliding names,
         # such as PCell variants or kit cells, names of their own.
@@ -75,7 +81,7 @@ class Block:
                 found = [poly.bbox().to_dtype(source.dbu) for poly in region.each()
                          if poly.bbox().to_dtype(source.dbu).contains(point)]
                 if not found:
-                    raise SystemExit(f"{name}: label {label.text_string} has no {metal} under it")
+                    fail(f"{name}: label {label.text_string} has no {metal} under it")
                 self.pins.setdefault(label.text_string, []).append((metal, found[0], point))
         self.x = self.y = 0.0
 
@@ -102,7 +108,7 @@ class Block:
     def pin(self, name, side=None):
         """Layer, shape and label point of a pin, in the macro, and the side it leaves by."""
         if name not in self.pins:
-            raise SystemExit(f"{self.name} has no pin {name}")
+            fail(f"{self.name} has no pin {name}")
         metal, shape, point = self.pins[name][0]
         shape = shape.moved(self.x, self.y)
         point = pya.DPoint(point.x + self.x, point.y + self.y)
@@ -112,9 +118,9 @@ class Block:
         }
         found = min(distances, key=distances.get)
         if distances[found] > 0.01:
-            raise SystemExit(f"{self.name}: pin {name} does not reach the cell's edge")
+            fail(f"{self.name}: pin {name} does not reach the cell's edge")
         if side is not None and found != side:
-            raise SystemExit(f"{self.name}: pin {name} is on the {found} side, expected {side}")
+            fail(f"{self.name}: pin {name} is on the {found} side, expected {side}")
         return metal, shape, point, found
 
 
@@ -140,6 +146,15 @@ class Macro(Drawing):
         self.box(metal, low, edge, high, end)
         return metal, pya.DPoint((low + high) / 2, end), high - low
 
+    def top_pin(self, x, y, height, net):
+        # Magic makes a pin of the whole tile under the label, and a router
+        # cannot reach the deep end of a long one. The column therefore changes
+        # to Metal4 for the last stretch, so that the pin stays at the edge.
+        self.vline("Metal2", x, y, height - PIN_LENGTH)
+        self.via(x, height - PIN_LENGTH, "Metal2", "Metal4")
+        self.box("Metal4", x - WIRE / 2, height - PIN_LENGTH - WIRE / 2, x + WIRE / 2, height)
+        self.label("Metal4", x, height - 0.3, net)
+
     def strap(self, x, low, high, vias, net):
         # Magic makes a pin of the one tile under a label, and every via
         # splits the strap into tiles, so each stretch between vias is labelled.
@@ -157,80 +172,78 @@ def draw():
     seq = Block(d, "soutia_seq")
 
     # PLACEMENT
-    # soutia_afe sits at the bottom with its analog pins to the right, the
-    # sequencer above its left end with every pin facing down into a channel of
-    # Metal3 tracks, and the PD input just left of the sequencer's PD pin.
-    afe.place(LEFT, BOTTOM)
-    nets_down = ["clamp_en", "bias_en"]
-    nets_left = ["READY", "CLK", "PD"]
-    channel_bottom = afe.top + 1.2
-    tracks = {net: channel_bottom + k * TRACK for k, net in enumerate(nets_down + nets_left)}
-    seq_y = on_grid(max(tracks.values()) + 1.2 + 0.4, PITCH_H, up=True)
-    pdin_x = LEFT
-    seq_x = on_grid(pdin_x + pdin.box.width() + 2.5, PITCH_V, up=True)
-    seq.place(seq_x, seq_y)
-    pdin.place(pdin_x, seq_y)
-    width = round(max(afe.right + RIGHT, seq.right + GAP), 2)
-    height = round(seq.top + 0.6, 2)
+    # The sequencer sits at the left with every pin facing soutia_afe across a
+    # channel of Metal2 columns, and the PD input above it. Two supply straps
+    # run between the channel and soutia_afe, whose analog pins leave to the right.
+    seq.place(MARGIN, BOTTOM)
+    pdin.place(MARGIN + 1.0, seq.top + 2.0)
+    seq_pins = ["PD", "CLK", "READY", "bias_en", "clamp_en"]
+    pin_end = max(seq.pin(net, "right")[1].right for net in seq_pins)
+    columns = {net: on_grid(pin_end + 1.0, PITCH_V, up=True) + k * COLUMN for k, net in enumerate(seq_pins)}
+    x_vss = max(columns.values()) + 1.0 + STRAP / 2
+    x_vdd = x_vss + STRAP + STRAP_GAP
+    straps = {"VSS": x_vss, "VDD": x_vdd}
+    afe.place(round(x_vdd + STRAP / 2 + 1.0, 2), BOTTOM)
+    tracks = {"bias_en": afe.top + 1.2, "clamp_en": afe.top + 1.2 + TRACK}
+    height = round(max(tracks["clamp_en"] + 1.2, pdin.top + 1.0), 2)
+    order = ("IIN", "VREF", "IBIAS", "OUT")
+    width = round(afe.right + JOG * (len(order) + 1) + 1.0, 2)
 
     # SEQUENCER PINS TO THE CHANNEL
-    # Channel tracks carry Metal3 and every drop is Metal2, so nets cross freely.
-    # READY and CLK run left to the macro's edge on tracks that stay on the
-    # router's grid, and PD's track joins the PD input's output.
-    for net in nets_left:
-        tracks[net] = on_grid(tracks[net], PITCH_H, up=True)
-    for net in ("PD", "CLK", "READY", "bias_en", "clamp_en"):
-        metal, shape, point, side = seq.pin(net, "bottom")
-        x = (shape.left + shape.right) / 2
-        d.vline("Metal2", x, tracks[net], shape.top - 0.1, width=0.2)
-        d.via(x, tracks[net], "Metal2", "Metal3")
-        if net in ("READY", "CLK"):
-            d.hline("Metal3", 0.0 + WIRE / 2, x, tracks[net])
-            d.box("Metal3", 0.0, tracks[net] - WIRE / 2, PIN_LENGTH, tracks[net] + WIRE / 2)
-            d.label("Metal3", 0.3, tracks[net], net)
+    # Pins run on Metal3 to their own Metal2 column, so nets cross freely.
+    die = seq.x + seq.box.right
+    for net in seq_pins:
+        metal, shape, point, side = seq.pin(net, "right")
+        y = shape.center().y
+        x = columns[net]
+        d.hline("Metal3", min(shape.right - 0.1, die), x, y)
+        d.via(x, y, "Metal2", "Metal3")
+        if net in ("CLK", "READY"):
+            d.top_pin(x, y, height, net)
+        elif net in tracks:
+            d.vline("Metal2", x, y, tracks[net])
+            d.via(x, tracks[net], "Metal2", "Metal3")
 
     # PD INPUT
-    metal, end, wide = d.stub(pdin, "pd_int", 0.9, "right")
-    x_pd = seq.pin("PD")[1].center().x
-    if end.x > x_pd - 1.0:
-        raise SystemExit("the PD input's output lies too close to the sequencer's PD pin")
-    d.vline("Metal2", end.x, tracks["PD"], end.y)
-    d.via(end.x, tracks["PD"], "Metal2", "Metal3")
-    d.hline("Metal3", end.x, x_pd, tracks["PD"])
-    metal, end, wide = d.stub(pdin, "PD", 1.0, "left")
-    y_pd = on_grid(end.y, PITCH_H)
-    d.via(end.x, end.y, "Metal2", "Metal3")
-    d.vline("Metal3", end.x, y_pd, end.y)
-    d.hline("Metal3", 0.0 + WIRE / 2, end.x, y_pd)
-    d.label("Metal3", 0.3, y_pd, "PD")
+    metal, end, wide = d.stub(pdin, "pd_int", 0.0, "right")
+    x = columns["PD"]
+    d.box("Metal2", end.x, end.y - WIRE / 2, x + WIRE / 2, end.y + WIRE / 2)
+    d.vline("Metal2", x, seq.pin("PD")[1].center().y, end.y)
+    metal, end, wide = d.stub(pdin, "PD", 0.3, "left")
+    x = on_grid(end.x - 0.2, PITCH_V)
+    if x < 0.3:
+        fail("no room for the PD pin left of the PD input")
+    d.box("Metal2", x - WIRE / 2, end.y - wide / 2, end.x, end.y + wide / 2)
+    d.top_pin(x, end.y, height, "PD")
 
-    # CHANNEL TO SOUTIA_AFE
-    for net in nets_down:
+    # LINES TO SOUTIA_AFE
+    # Both lines cross over to soutia_afe's top edge on Metal3 tracks, bias_en
+    # below clamp_en, which lands further right.
+    for net in ("bias_en", "clamp_en"):
         metal, shape, point, side = afe.pin(net, "top")
-        x = (shape.left + shape.right) / 2
         if metal != "Metal3":
-            raise SystemExit(f"soutia_afe: {net} is expected on Metal3, found {metal}")
-        y_via = afe.top + 0.5
-        d.vline("Metal3", x, afe.top - 0.1, y_via)
-        d.via(x, y_via, "Metal2", "Metal3")
-        d.vline("Metal2", x, y_via, tracks[net])
-        d.via(x, tracks[net], "Metal2", "Metal3")
-        x_seq = seq.pin(net)[1].center().x
-        d.hline("Metal3", x_seq, x, tracks[net])
+            fail(f"soutia_afe: {net} is expected on Metal3, found {metal}")
+        x = shape.center().x
+        d.vline("Metal3", x, afe.top - 0.1, tracks[net])
+        d.hline("Metal3", columns[net], x, tracks[net])
+    if afe.pin("bias_en")[1].center().x > afe.pin("clamp_en")[1].center().x:
+        fail("soutia_afe: bias_en must lie left of clamp_en")
 
     # ANALOG PINS
-    # IIN, VREF and VOUT leave by the right edge, six tracks apart, on wires of a
-    # few um that stay far from the sequencer and the clock.
+    # IIN, VREF, VOUT and IBIAS leave by the right edge, six tracks apart, on
+    # wires of a few um that stay far from the sequencer and the clock. Each net
+    # jogs in a column of its own, and those that rise lie right of those that fall.
     right = afe.right
-    rows = {}
-    for net in ("IIN", "VREF", "OUT"):
-        metal, shape, point, side = afe.pin(net, "right")
-        rows[net] = (metal, shape)
+    rows = {net: afe.pin(net, "right")[:2] for net in order + ("FB",)}
+    heights = [rows[net][1].center().y for net in ("IIN", "VREF", "OUT", "FB", "IBIAS")]
+    if heights != sorted(heights):
+        fail("soutia_afe's right pins are expected as IIN, VREF, OUT, FB and IBIAS from the bottom")
     y_vref = on_grid(rows["VREF"][1].center().y, PITCH_H)
-    pins = {"IIN": y_vref - 6 * PITCH_H, "VREF": y_vref, "OUT": y_vref + 6 * PITCH_H}
-    for k, net in enumerate(("IIN", "VREF", "OUT")):
+    pins = {"IIN": y_vref - 6 * PITCH_H, "VREF": y_vref, "OUT": y_vref + 6 * PITCH_H, "IBIAS": y_vref + 12 * PITCH_H}
+    jogs = {}
+    for k, net in enumerate(order):
         metal, shape = rows[net]
-        x = right + 1.2 * (k + 1)
+        x = jogs[net] = right + JOG * (k + 1)
         y = shape.center().y
         d.box(metal, right, shape.bottom, x + WIRE / 2, shape.top)
         d.via(x, y, metal, "Metal3")
@@ -241,57 +254,37 @@ def draw():
         d.label("Metal3", width - 0.3, pins[net], "VOUT" if net == "OUT" else net)
 
     # FEEDBACK JOIN
-    # OUT and FB are separate pins of soutia_afe. They are joined here, under the
-    # block and up the right column to the VOUT pin.
-    metal, end, wide = d.stub(afe, "FB", 2.0, "bottom")
-    y_fb = end.y
-    d.power_via(end.x, y_fb, "Metal5", metal, 1, 1)
-    x_column = right + 1.2 * 4
-    d.hline("Metal5", end.x, x_column, y_fb, width=0.5)
-    d.via(x_column, y_fb, "Metal4", "Metal5")
-    d.vline("Metal4", x_column, y_fb, pins["OUT"])
-    d.via(x_column, pins["OUT"], "Metal3", "Metal4")
-
-    # BIAS CURRENT
-    metal, shape, point, side = afe.pin("IBIAS")
-    if side != "left":
-        raise SystemExit(f"soutia_afe: IBIAS is expected on the left side, found {side}")
-    metal, end, wide = d.stub(afe, "IBIAS", 1.0, "left")
-    y_ibias = on_grid(end.y, PITCH_H)
-    d.via(end.x, end.y, metal, "Metal3")
-    if abs(y_ibias - end.y) > 0.01:
-        d.vline("Metal3", end.x, y_ibias, end.y)
-    d.hline("Metal3", 0.0 + WIRE / 2, end.x, y_ibias)
-    d.label("Metal3", 0.3, y_ibias, "IBIAS")
+    # OUT and FB are separate pins of soutia_afe, joined here at its edge.
+    metal, shape = rows["FB"]
+    d.box(metal, right, shape.bottom, jogs["OUT"] + WIRE / 2, shape.top)
+    d.vline(metal, jogs["OUT"], rows["OUT"][1].center().y, shape.center().y)
 
     # SUPPLY STRAPS
-    # Two TopMetal1 straps run the macro's height at its left edge, and a pair
-    # crosses the sequencer. A chip's TopMetal2 grid drops its vias on them.
-    x_vss = STRAP / 2 + 0.5
-    x_vdd = x_vss + STRAP + STRAP_GAP
-    straps = {"VSS": x_vss, "VDD": x_vdd}
+    # Two TopMetal1 straps run the macro's height between the channel and
+    # soutia_afe, and a chip's TopMetal2 grid drops its vias on them. The
+    # sequencer joins them on its Metal5 straps, the PD input on Metal5 from
+    # the ends of its rails.
     vias = {net: [] for net in straps}
-    seq_straps = {"VDD": seq.x + 16.0, "VSS": seq.x + 23.0}
-    seq_vias = {net: [] for net in seq_straps}
     for net in ("VDD", "VSS"):
-        for block in (afe, pdin):
-            metal, end, wide = d.stub(block, net, 0.0, "left")
-            d.box(metal, straps[net] - 1.0, end.y - wide / 2, end.x, end.y + wide / 2)
-            d.power_via(straps[net], end.y, metal, "TopMetal1")
-            vias[net].append(end.y)
-    rails = seq_rails(seq)
-    for net, box in rails:
-        d.box("Metal5", straps[net] - 1.0, box.bottom, box.left + 0.5, box.top)
+        metal, end, wide = d.stub(afe, net, 0.0, "left")
+        d.box(metal, straps[net] - 1.0, end.y - wide / 2, end.x, end.y + wide / 2)
+        d.power_via(straps[net], end.y, metal, "TopMetal1")
+        vias[net].append(end.y)
+
+        metal, shape, point = pdin.pins[net][0]
+        shape = shape.moved(pdin.x, pdin.y)
+        x = pdin.right + 1.0
+        d.box(metal, pdin.right - 0.5, shape.bottom, x + 0.4, shape.top)
+        d.via(x, shape.center().y, metal, "Metal5")
+        d.hline("Metal5", x, straps[net], shape.center().y, width=0.8)
+        d.power_via(straps[net], shape.center().y, "Metal5", "TopMetal1")
+        vias[net].append(shape.center().y)
+    for net, box in seq_rails(seq):
+        d.box("Metal5", box.right - 0.5, box.bottom, straps[net] + 1.0, box.top)
         d.power_via(straps[net], box.center().y, "Metal5", "TopMetal1")
-        d.power_via(seq_straps[net], box.center().y, "Metal5", "TopMetal1")
         vias[net].append(box.center().y)
-        seq_vias[net].append(box.center().y)
-    low = min(box.bottom for net, box in rails) - 0.5
-    high = max(box.top for net, box in rails) + 0.5
     for net, x in straps.items():
         d.strap(x, 0.5, height - 0.5, vias[net], net)
-    for net, x in seq_straps.items():
-        d.strap(x, low, high, seq_vias[net], net)
 
     d.box("prBoundary", 0.0, 0.0, width, height)
     return d, width, height
@@ -313,12 +306,12 @@ def seq_rails(seq):
             if any(box.contains(point) for point in points):
                 named[k] = net
     if len(boxes) < 2 or sorted(set(named.values())) != ["VDD", "VSS"]:
-        raise SystemExit("soutia_seq: no labelled Metal5 straps of VDD and VSS")
+        fail("soutia_seq: no labelled Metal5 straps of VDD and VSS")
     k, net = next(iter(named.items()))
     other = {"VDD": "VSS", "VSS": "VDD"}
     rails = [(net if (j - k) % 2 == 0 else other[net], box.moved(seq.x, seq.y)) for j, box in enumerate(boxes)]
     if any(rails[j][0] != name for j, name in named.items()):
-        raise SystemExit("soutia_seq: the Metal5 straps do not alternate between VDD and VSS")
+        fail("soutia_seq: the Metal5 straps do not alternate between VDD and VSS")
     return rails
 
 

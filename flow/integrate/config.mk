@@ -17,8 +17,8 @@ export PRE_FLOORPLAN_TCL   = $(INTEGRATE_DIR)/analog.tcl
 
 # FLOORPLAN
 # The platform's ring needs 16.5 um around the core.
-export DIE_AREA         = 0 0 201.6 211.68
-export CORE_AREA        = 18.72 18.90 182.88 192.78
+export DIE_AREA         = 0 0 248.64 151.20
+export CORE_AREA        = 18.72 18.90 229.92 132.30
 export PDN_TCL          = $(INTEGRATE_DIR)/pdn.tcl
 export DONT_BUFFER_PORTS = 1
 export PLACE_DENSITY    = 0.5
