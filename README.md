@@ -16,6 +16,10 @@ runs on the C-only extractions of soutia_afe and soutia_pdin. The sequencer goes
 its routed netlist, clock-tree buffers included, runs on the kit's cell transistors.
 A Verilog-A model of the analog part (model/soutia.va) is fitted at each corner from
 block simulations of the extracted core and carries the sequencer's own bench.
+The macro itself is drawn (layout/soutia.py, 192.1 um by 75.2 um) from soutia_afe,
+soutia_pdin and the routed sequencer, with a LEF abstract from Magic, and a small
+digital top in flow/integrate/ places it from that LEF and routes every pin with the
+stock flow.
 
 ## Block diagram
 
@@ -51,7 +55,45 @@ block simulations of the extracted core and carries the sequencer's own bench.
 | soutia_afe | circuits/soutia_afe.spice, layout/soutia_afe.py | core and bias, OUT and FB as separate pins; drawn |
 | soutia_pdin | circuits/soutia_pdin.spice, layout/soutia_pdin.py | Schmitt input on PD, so that the sequencer and the bias act on one full-swing decision |
 | soutia_seq | rtl/soutia_seq.sv, flow/ | wake sequencer, routed by the stock OpenROAD flow into sg13g2 cells |
-| soutia | circuits/soutia.spice | the macro, which joins OUT and FB to VOUT |
+| soutia | circuits/soutia.spice, layout/soutia.py | the macro, which joins OUT and FB to VOUT; drawn |
+
+## Layout of the macro
+
+layout/soutia.py reads soutia_afe, soutia_pdin and the sequencer's routed GDS from the
+flow (build/flow/), copies each into the macro with its own hierarchy and draws the
+wires between them at coordinates that it computes. The sequencer's block is 32.2 um
+by 51.7 um, 13 rows of 60 sites at about half utilisation, with a power grid of its own
+(flow/pdn.tcl: Metal1 rails, Metal4 and Metal5 straps, no ring) and every pin on its
+east edge (flow/io.tcl). The sequencer stands at the left
+with its pins on its east edge, the PD input above it, and soutia_afe to the right. A
+channel of Metal2 columns between them carries the sequencer's lines, and bias_en and
+clamp_en cross to soutia_afe's top edge on Metal3 tracks. Two TopMetal1 straps, VSS and
+VDD, run the height of the macro between the channel and soutia_afe, and a chip's
+TopMetal2 grid drops its vias on them. The sequencer joins them on its Metal5 straps
+and soutia_afe on Metal4.
+
+![soutia as drawn, 192.1 um by 75.2 um](doc/soutia_layout.png)
+
+Every signal pin lies on the boundary on a router's track, on a layer that the stock
+flow routes and that enters the macro on its preferred direction, at least two tracks
+from its neighbours. The tracks start at the macro's origin (Metal2 and Metal4 every
+0.42 um, Metal3 and Metal5 every 0.48 um), so the macro must be placed on a multiple
+of 3.36 um in x and 0.48 um in y; flow/integrate/ places it at (26.88, 30.24).
+
+| Pin | Edge | Layer | Centre (um) |
+|---|---|---|---|
+| IIN | right | Metal3 | y 43.68 |
+| VREF | right | Metal3 | y 46.56 |
+| VOUT | right | Metal3 | y 49.44 |
+| IBIAS | right | Metal3 | y 52.32 |
+| PD | top | Metal4 | x 0.84 |
+| CLK | top | Metal4 | x 35.70 |
+| READY | top | Metal4 | x 36.96 |
+| VSS, VDD | straps | TopMetal1 | x 40.48 to 42.68 and 44.32 to 46.52, full height |
+
+IIN's wire from its pin to soutia_afe is about 7 um long, over 140 um from CLK and
+the sequencer. make pex prints 0.61 fF on IIN and 0.93 fF on VOUT for the wires from
+the pins to soutia_afe (budgets 10 fF and 30 fF).
 
 ## Results
 
@@ -146,13 +188,15 @@ at cf6e70b.
 | `make corners` | every bench at every corner and at three crossings, from char/corners.toml, outside CI; prints signoff's table and writes doc/corners.md |
 | `make mc VDD=1.08` | the whole macro's wake with mismatch, 100 dies at slow_cold and at slow_hot, outside CI; prints the yield with its 95% bound and the offset's mean and 3 sigma, and writes doc/montecarlo.md. CHAR_JOBS sets the simulations run at once |
 | `make size` | the sizing procedure; prints each hand figure beside the simulated one at typ, slow_cold and slow_hot, and the device sizes |
-| `make layout` | draws soutia_core, soutia_pdin, soutia_bias and soutia_afe into build/layout/ and runs layout/check_rules.py on each (LU.b and the wide-line spacing rules); prints each rule's violations |
-| `make pex` | the core's C-only extraction, `signoff extract signoff/soutia_core.toml soutia_core` |
+| `make layout` | runs the sequencer's flow where its result is out of date, draws soutia_core, soutia_pdin, soutia_bias, soutia_afe and the macro soutia into build/layout/ and runs layout/check_rules.py on each (LU.b and the wide-line spacing rules); prints each rule's violations |
+| `make lef` | the macro's LEF abstract build/lef/soutia.lef, written by Magic from build/layout/soutia.gds with every metal outside the pins blocked |
+| `make pex` | the C-only extractions of soutia_core, soutia_afe and the macro (`signoff extract`), then the capacitance of the wires from the IIN and VOUT pins to soutia_afe (soutia/pinwires.py) |
+| `make integrate` | places the macro from its LEF and GDS in the small digital top of flow/integrate/ and routes it with the stock flow in build/integrate/; prints route_violations and unconnected_pins (soutia/integrate.py) |
 | `make model` | compiles model/soutia.va with OpenVAF into build/model/ and runs the model bench at typ: the fitted parameters, both bandwidths, bw_err_pct and both run times |
 | `make rtl` | builds the sequencer's netlists (`make rtl-netlists`: Yosys, the OpenROAD flow into build/flow/ and the transistor netlist) and runs every logic check: the Icarus bench on the RTL and both netlists, the check on the cells' transistors, and the bench around the model with the reset test; prints the counts of passed checks, failures and unknown outputs |
 | `make datasheet` | doc/datasheet.md and its plots from the last `signoff run signoff/soutia.toml` (as make check leaves it) and from make mc's record and run folder build/mc, and fails with a message where either is missing; runs the overload, pdcap and track benches of char/datasheet.toml at every corner first |
 | `make glitch` | single PD pulses of several heights and widths with READY high, at typ, slow_cold and fast_hot, from char/glitch.toml, outside CI; prints each run's figures |
-| `make layout-plot` | the layout picture in doc/ |
+| `make layout-plot` | the pictures of soutia_core and of the macro in doc/ |
 
 The project needs `signoff`, the sign-off command, on PATH, with ngspice, OpenVAF,
 KLayout, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
@@ -166,7 +210,10 @@ signoff/soutia_pdin.toml the drawn PD input alone (DRC, LVS and the Schmitt inpu
 hysteresis at the same corners, from benches/pdin.sp), signoff/soutia_bias.toml the
 drawn bias alone (DRC, LVS, and the current of a copy of M7 on BP against six times
 IBIAS, from benches/mirror.sp), signoff/soutia_afe.toml the drawn front end alone (DRC,
-LVS, and the bandwidth at typ, slow_hot and fast_hot), and signoff/soutia.toml the macro.
+LVS, and the bandwidth at typ, slow_hot and fast_hot), signoff/soutia_macro.toml the
+drawn macro (DRC, LVS, the LEF check, the wake's settling at READY on its flat
+extraction at typ, slow_cold and fast_hot, the integrator's run and a planted wiring
+slip), and signoff/soutia.toml the macro's rows on the drawn leaves.
 
 ## Benches
 
