@@ -40,8 +40,9 @@ lef: layout
 	test -s build/lef/soutia.lef || { cat build/lef/soutia.log; echo "lef: Magic wrote no build/lef/soutia.lef"; exit 1; }
 
 # C-ONLY EXTRACTION
-# The macro's pin wires are the difference between the two outer extractions.
-pex: layout
+# The macro's schematic holds the sequencer's transistor netlist. Its pin wires
+# are the difference between the two outer extractions.
+pex: layout $(RTL_BUILD)/soutia_seq.spice
 	$(SIGNOFF) extract signoff/soutia_core.toml soutia_core
 	$(SIGNOFF) extract signoff/soutia_afe.toml soutia_afe
 	$(SIGNOFF) extract signoff/soutia_macro.toml soutia

@@ -64,10 +64,10 @@ flow (build/flow/), copies each into the macro with its own hierarchy and draws 
 wires between them at coordinates that it computes. The sequencer's block is 32.2 um
 by 51.7 um, 13 rows of 60 sites at about half utilisation, with a power grid of its own
 (flow/pdn.tcl: Metal1 rails, Metal4 and Metal5 straps, no ring) and every pin on its
-east edge (flow/io.tcl). The sequencer stands at the left
-with its pins on its east edge, the PD input above it, and soutia_afe to the right. A
-channel of Metal2 columns between them carries the sequencer's lines, and bias_en and
-clamp_en cross to soutia_afe's top edge on Metal3 tracks. Two TopMetal1 straps, VSS and
+east edge (flow/io.tcl). It stands at the left of the macro, the PD input above it and
+soutia_afe to the right. A channel of Metal2 columns between them carries the
+sequencer's lines, and bias_en and clamp_en cross to soutia_afe's top edge on Metal3
+tracks. Two TopMetal1 straps, VSS and
 VDD, run the height of the macro between the channel and soutia_afe, and a chip's
 TopMetal2 grid drops its vias on them. The sequencer joins them on its Metal5 straps
 and soutia_afe on Metal4.
@@ -94,6 +94,25 @@ of 3.36 um in x and 0.48 um in y; flow/integrate/ places it at (26.88, 30.24).
 IIN's wire from its pin to soutia_afe is about 7 um long, over 140 um from CLK and
 the sequencer. make pex prints 0.61 fF on IIN and 0.93 fF on VOUT for the wires from
 the pins to soutia_afe (budgets 10 fF and 30 fF).
+
+`signoff run signoff/soutia_macro.toml -j 2` on the tree committed as 6d9cb94 ended
+SIGNOFF PASS in 11 minutes: DRC, LVS, the LEF check, an area of 14,455 um2 against
+15,000 um2, the planted slip caught by LVS, and the rows below. The settling row runs
+benches/macro_wake.sp, the wake bench cut at 4 us, on the macro's flat C-only
+extraction, about 5 minutes a corner. The whole wake bench on the same extraction gave
+the same 0.0109% at typ in 11.5 minutes.
+
+| Row | Limit | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| settling at READY, 2 uA, extracted macro | at most 1% | 0.0109% | 0.0062% | 0.0171% |
+| router violations in the integrator's top | 0 | 0 | | |
+| pins left open in the integrator's top | 0 | 0 | | |
+
+In the integrator's run (flow/integrate/, make integrate) a top of three flops drives
+PD and samples READY, and the analog pins go straight to top-level pins, held from
+buffering. The top's grid is the platform's with TopMetal2 straps every 24 um, which
+drop their vias on the macro's TopMetal1 straps, and OpenROAD's check_power_grid finds
+both supply nets in one piece with the macro on them.
 
 ## Results
 
