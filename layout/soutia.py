@@ -18,7 +18,8 @@ OUTPUT = os.path.join(ROOT, "build", "layout", "soutia.gds")
 # ROUTER TRACKS
 # The stock flow's tracks start at the die's origin: Metal2 and Metal4 run
 # vertically at a pitch of 0.42 um, Metal3 and Metal5 horizontally at 0.48 um.
-# Every pin sits on a track, so the macro must be placed on a multiple of 3.36 um.
+# Every pin sits on a track, so the macro must be placed on a multiple of 0.42 um
+# in x and of 0.48 um in y.
 PITCH_V = 0.42
 PITCH_H = 0.48
 PIN_LENGTH = 2.0                    # labelled stretch of each pin wire at the edge
@@ -191,12 +192,11 @@ def draw():
 
     # SEQUENCER PINS TO THE CHANNEL
     # Pins run on Metal3 to their own Metal2 column, so nets cross freely.
-    die = seq.x + seq.box.right
     for net in seq_pins:
         metal, shape, point, side = seq.pin(net, "right")
         y = shape.center().y
         x = columns[net]
-        d.hline("Metal3", min(shape.right - 0.1, die), x, y)
+        d.hline("Metal3", shape.right - 0.1, x, y)
         d.via(x, y, "Metal2", "Metal3")
         if net in ("CLK", "READY"):
             d.top_pin(x, y, height, net)

@@ -78,7 +78,7 @@ Every signal pin lies on the boundary on a router's track, on a layer that the s
 flow routes and that enters the macro on its preferred direction, at least two tracks
 from its neighbours. The tracks start at the macro's origin (Metal2 and Metal4 every
 0.42 um, Metal3 and Metal5 every 0.48 um), so the macro must be placed on a multiple
-of 3.36 um in x and 0.48 um in y; flow/integrate/ places it at (26.88, 30.24).
+of 0.42 um in x and 0.48 um in y; flow/integrate/ places it at (26.88, 30.24).
 
 | Pin | Edge | Layer | Centre (um) |
 |---|---|---|---|
