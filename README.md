@@ -62,15 +62,14 @@ stock flow.
 layout/soutia.py reads soutia_afe, soutia_pdin and the sequencer's routed GDS from the
 flow (build/flow/), copies each into the macro with its own hierarchy and draws the
 wires between them at coordinates that it computes. The sequencer's block is 32.2 um
-by 51.7 um, 13 rows of 60 sites at about half utilisation, with a power grid of its own
-(flow/pdn.tcl: Metal1 rails, Metal4 and Metal5 straps, no ring) and every pin on its
-east edge (flow/io.tcl). It stands at the left of the macro, the PD input above it and
-soutia_afe to the right. A channel of Metal2 columns between them carries the
-sequencer's lines, and bias_en and clamp_en cross to soutia_afe's top edge on Metal3
-tracks. Two TopMetal1 straps, VSS and
-VDD, run the height of the macro between the channel and soutia_afe, and a chip's
-TopMetal2 grid drops its vias on them. The sequencer joins them on its Metal5 straps
-and soutia_afe on Metal4.
+by 51.7 um, 13 rows of 60 sites filled to 56% after the clock tree, with a power grid
+of its own (flow/pdn.tcl: Metal1 rails, Metal4 and Metal5 straps, no ring) and every
+pin on its east edge (flow/io.tcl). It stands at the left of the macro, the PD input
+above it and soutia_afe to the right. A channel of Metal2 columns between them carries
+the sequencer's lines, and bias_en and clamp_en cross to soutia_afe's top edge on
+Metal3 tracks. Two TopMetal1 straps, VSS and VDD, run the height of the macro between
+the channel and soutia_afe, and a chip's TopMetal2 grid drops its vias on them. The
+sequencer joins them on its Metal5 straps and soutia_afe on Metal4.
 
 ![soutia as drawn, 192.1 um by 75.2 um](doc/soutia_layout.png)
 
