@@ -55,6 +55,16 @@ block simulations of the extracted core and carries the sequencer's own bench.
 
 ## Results
 
+The sign-off run `signoff run signoff/soutia.toml -j 2` of commit 9abbe58 on 2026-12-26
+ended SIGNOFF PASS (all 22 rows and the three planted faults) with soutia_afe and
+soutia_pdin drawn and run from their C-only extractions (312 fF of wiring in
+soutia_afe) and the routed sequencer from its netlist. Its new own row, the peak current
+out of IBIAS at wake, was 11.2 to 12.6 uA (at most 20 uA). The status column still says
+"met on the schematic", because the small-signal benches drive bias_en and clamp_en
+through the kit's inverter, whose schematic they simulate, and the wake and supply
+benches hold the sequencer's netlist. The table below is from the earlier run of
+cf6e70b.
+
 Figures from the sign-off run `signoff run signoff/soutia.toml -j 4` of commit cf6e70b
 on 2026-12-25, which ended SIGNOFF PASS (all 21 rows and the three planted faults).
 Every analog row runs on the core's C-only extraction (238 fF of wiring), with the bias
@@ -121,7 +131,7 @@ figures.
 | IIN | input | photodiode cathode, current into the macro; held at VREF by the loop. While clamped at wake it rises up to 0.27 V (typ) and 0.33 V (slow_cold) above VREF for about 100 ns |
 | VREF | input | 0.45 V reference. While clamped at wake it carries at most 4.2 uA; at sleep entry OUT and the ADC load return at most 0.86 pC into it (sign-off run of cf6e70b), which arrived as a pulse of 134 uA for 10 ns at typ and 70 uA for 18 ns at slow_cold in the runs of doc/wake_waveforms.md. Asleep it carries the photocurrent |
 | VOUT | output | VREF plus 100 kOhm times the photocurrent, drives the ADC's 1 pF sampling load |
-| IBIAS | input | 10 uA drawn out of the macro by an NMOS mirror, stopped in power-down. Awake the pin sits at BP, 0.80 V at typ, 0.61 V at slow_cold, 0.66 V at slow_hot and 1.00 V at fast_hot. At wake the current out of the pin peaks at 11.3 to 12.9 uA over the corners on the extracted soutia_afe (at most 20 uA, the project's own row), because MB's gate closes onto it through 100 kOhm. Capacitance on the pin slows BP: with 300 fF added, BP settles to 1 mV in 330 ns at slow_cold, still before the clamp opens |
+| IBIAS | input | 10 uA drawn out of the macro by an NMOS mirror, stopped in power-down. Awake the pin sits at BP, 0.80 V at typ, 0.61 V at slow_cold, 0.66 V at slow_hot and 1.00 V at fast_hot. At wake the current out of the pin peaks at 11.2 to 12.6 uA over the corners on the extracted soutia_afe (at most 20 uA, the project's own row), because MB's gate closes onto it through 100 kOhm. Capacitance on the pin slows BP: with 300 fF added, BP settles to 1 mV in 330 ns at slow_cold, still before the clamp opens |
 | PD | input | power-down, active high, asynchronous, through a Schmitt input (0.65 to 0.82 V rising, 0.38 to 0.56 V falling over the corners). It must be high while VDD comes up. A pulse that crosses the rising threshold restarts the wake, and READY falls before the output moves |
 | CLK | input | 8 MHz wake clock, may run in power-down |
 | READY | output | rises on the 16th rising CLK edge after PD falls (17th where PD falls near an edge), falls at once when PD rises |
@@ -147,7 +157,7 @@ at cf6e70b.
 | `make mc VDD=1.08` | the whole macro's wake with mismatch, 100 dies at slow_cold and at slow_hot, outside CI; prints the yield with its 95% bound and the offset's mean and 3 sigma, and writes doc/montecarlo.md. CHAR_JOBS sets the simulations run at once |
 | `make size` | the sizing procedure; prints each hand figure beside the simulated one at typ, slow_cold and slow_hot, and the device sizes |
 | `make layout` | draws soutia_core, soutia_pdin, soutia_bias and soutia_afe into build/layout/ and runs layout/check_rules.py on each (LU.b and the wide-line spacing rules); prints each rule's violations |
-| `make pex` | the core's C-only extraction, `signoff extract signoff/soutia_core.toml soutia_core` |
+| `make pex` | the C-only extractions of the core and of soutia_afe, `signoff extract signoff/soutia_core.toml soutia_core` and `signoff extract signoff/soutia_afe.toml soutia_afe` |
 | `make model` | compiles model/soutia.va with OpenVAF into build/model/ and runs the model bench at typ: the fitted parameters, both bandwidths, bw_err_pct and both run times |
 | `make rtl` | builds the sequencer's netlists (`make rtl-netlists`: Yosys, the OpenROAD flow into build/flow/ and the transistor netlist) and runs every logic check: the Icarus bench on the RTL and both netlists, the check on the cells' transistors, and the bench around the model with the reset test; prints the counts of passed checks, failures and unknown outputs |
 | `make datasheet` | doc/datasheet.md and its plots from the last `signoff run signoff/soutia.toml` (as make check leaves it) and from make mc's record and run folder build/mc, and fails with a message where either is missing; runs the overload, pdcap and track benches of char/datasheet.toml at every corner first |
