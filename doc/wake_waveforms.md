@@ -55,8 +55,12 @@ and PD rises at 6 us.
   falls to VSS; BP is held at VDD. At wake the switch joins them, and the source takes
   a pulse of 100 to 165 uA and 0.08 to 0.09 pC for about 19 ns before it carries its
   10 uA. The bench mirror takes it; a shared bias generator on the chip must too, or
-  see its other outputs disturbed. The datasheet should state it. No bench measures
-  it yet.
+  see its other outputs disturbed. The datasheet should state it. Since commit
+  fbba7a6 MB's drain stays on IBIAS and its diode closes through a 100 kOhm gate
+  resistor, so that the pin sees only what that resistor passes. The wake bench
+  measures the peak through a probe in the bench mirror's drain (own row
+  wake_ibias_current, at most 20 uA), which the sign-off run of 9abbe58 put at 11.2
+  to 12.6 uA over the corners.
 - **VREF at sleep entry.** The charge is within the project's row (at most 1 pC), but
   it arrives as a pulse of 70 to 134 uA for 10 to 20 ns, from OUT and the ADC load
   discharging through the OUT-to-VREF gate. The reference buffer must take it.
