@@ -29,7 +29,6 @@ layout:
 # C-ONLY EXTRACTION
 pex: layout
 	$(SIGNOFF) extract signoff/soutia_core.toml soutia_core
-	$(SIGNOFF) extract signoff/soutia_afe.toml soutia_afe
 
 # PICTURE FOR THE DOCUMENTS
 layout-plot: layout

@@ -157,7 +157,7 @@ at cf6e70b.
 | `make mc VDD=1.08` | the whole macro's wake with mismatch, 100 dies at slow_cold and at slow_hot, outside CI; prints the yield with its 95% bound and the offset's mean and 3 sigma, and writes doc/montecarlo.md. CHAR_JOBS sets the simulations run at once |
 | `make size` | the sizing procedure; prints each hand figure beside the simulated one at typ, slow_cold and slow_hot, and the device sizes |
 | `make layout` | draws soutia_core, soutia_pdin, soutia_bias and soutia_afe into build/layout/ and runs layout/check_rules.py on each (LU.b and the wide-line spacing rules); prints each rule's violations |
-| `make pex` | the C-only extractions of the core and of soutia_afe, `signoff extract signoff/soutia_core.toml soutia_core` and `signoff extract signoff/soutia_afe.toml soutia_afe` |
+| `make pex` | the core's C-only extraction, `signoff extract signoff/soutia_core.toml soutia_core` |
 | `make model` | compiles model/soutia.va with OpenVAF into build/model/ and runs the model bench at typ: the fitted parameters, both bandwidths, bw_err_pct and both run times |
 | `make rtl` | builds the sequencer's netlists (`make rtl-netlists`: Yosys, the OpenROAD flow into build/flow/ and the transistor netlist) and runs every logic check: the Icarus bench on the RTL and both netlists, the check on the cells' transistors, and the bench around the model with the reset test; prints the counts of passed checks, failures and unknown outputs |
 | `make datasheet` | doc/datasheet.md and its plots from the last `signoff run signoff/soutia.toml` (as make check leaves it) and from make mc's record and run folder build/mc, and fails with a message where either is missing; runs the overload, pdcap and track benches of char/datasheet.toml at every corner first |
