@@ -324,3 +324,81 @@ Fix: make layout gives each klayout run a temporary folder of its own, removes t
 drawing first and fails unless klayout wrote a new one. `make layout KLAYOUT=true`
 (a klayout that draws nothing and exits 0) now stops with "klayout drew no
 build/layout/soutia_core.gds".
+
+Bias source slammed at every wake
+---------------------------------
+
+In sleep the pull-up held BP at VDD while the chip's sink pulled IBIAS to 0 V. At wake
+the power-down switch joined the two, and about 1.5 pF of gate (MB, M5 and M7) drove
+the pin from 0 V to 1.14 V in 0.3 ns. The sink's channel charge and the kick on its
+gate gave a peak of 286 uA in the wake bench at typ, and 320 uA in a deck of the bias
+alone.
+
+Fix: MB's drain stays on IBIAS and its diode closes through a 100 kOhm rppd gate
+resistor, with the power-down switch on BP's side of it. At wake the pin can only
+receive what the resistor passes, at most VDD over 100 kOhm, and settled the resistor
+carries no current, so IBIAS sits at BP. The sign-off run of 9abbe58 printed peaks of
+11.2 to 12.6 uA over the four corners, and the project's row wake_ibias_current holds
+them at 20 uA. A precharge of the pin in sleep was not taken, because the chip's sink
+pulls the pin to 0 V whatever the macro does, nor a slow switch, whose RC would spread
+over the corners.
+
+Singular matrix with the gate resistor
+--------------------------------------
+
+With the gate resistor, the first Newton step of an operating point finds the
+resistor's segments floating together with IBIAS, since no current flows in it. ngspice
+warned of a singular matrix, and the model bench's runner counts that warning as a
+failure, so the model bench at typ failed on cb7b529.
+
+Fix: `.nodeset v(ibias)={vdd-0.4}` in the ac, follower and model decks, which start
+the pin near its operating point.
+
+Mirror dummies and Cf's plate on the high-impedance nodes
+---------------------------------------------------------
+
+The extraction of the first drawn core showed 13.2 fF from IIN to VSS through Cf's
+Metal5 bottom plate, and the mirror's end dummies with gate, source and drain on n2,
+the Miller node. Cf is now drawn with its top plate on IIN and its Metal5 plate on FB,
+and the dummies are off devices with gate and outer stripe on VSS, listed in
+soutia_amp as xm4d_l and xm4d_r. `signoff run signoff/soutia_core.toml` on b8cb11b
+extracted 7.8 fF from IIN to VSS and 10.3 fF from FB to VSS, and the core's phase
+margin moved from 62.95 to 70.49 deg to 63.03 to 70.55 deg.
+
+Sequencer above soutia_afe too large
+------------------------------------
+
+The first floorplan of the macro stacked the sequencer's block on top of soutia_afe.
+With soutia_afe at 139.1 um by 70.4 um that gave about 18,000 um2 against the 15,000
+um2 budget. Fix: a tall and narrow sequencer block (32.2 um by 51.7 um, its own power
+grid and pins on its east edge) beside soutia_afe, and Rg moved under the bias's
+devices, which narrowed soutia_afe to 119.7 um.
+
+Integrator's global routing failed at CLK and READY
+---------------------------------------------------
+
+Magic makes a LEF pin of the whole tile under a label, so each pin on the top edge
+was a Metal2 column about 58 um long that reached under the macro's blockage, and the
+stock flow's global router stopped with GRT-0116 at CLK and READY. Fix: the last 2 um
+of each top pin is on Metal4, alone under its label.
+
+Integrator's macro placement failed
+-----------------------------------
+
+The stock flow runs its macro placer after MACRO_PLACEMENT_TCL, with the platform's
+halo of 40 um, and stopped with MPL-0006 on a top of this size. Fix: MACRO_PLACE_HALO
+of 2 um by 2 um in flow/integrate/.
+
+Small pads in the macro's via stacks
+------------------------------------
+
+A 1 by 1 via_stack of the kit from Metal2 to Metal5 leaves Metal3 and Metal4 pads
+below the minimum area (M3.d, M4.d). Fix: the macro's wires use the drawing module's
+via, which adds a pad on every level.
+
+Supply pins on a part of each strap
+-----------------------------------
+
+Every via stack splits a TopMetal1 strap into separate tiles in Magic, and only the
+labelled tile became a LEF pin. Fix: each stretch of strap between vias carries its
+own label.

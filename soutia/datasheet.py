@@ -31,6 +31,9 @@ LOGIC_BENCHES = {
 MACRO = "circuits/soutia.spice"
 LAYOUT = "build/layout/soutia_core.gds"
 LAYOUT_PICTURE = "doc/soutia_core_layout.png"
+MACRO_LAYOUT = "build/layout/soutia.gds"
+MACRO_LEF = "build/lef/soutia.lef"
+MACRO_PICTURE = "doc/soutia_layout.png"
 OUTPUT = "doc/datasheet.md"
 COMMAND = "make datasheet"
 
@@ -570,6 +573,63 @@ def layout_size_um(path):
     return box.width(), box.height()
 
 
+@dataclass
+class Pin:
+    name: str
+    use: str
+    layer: str
+    rects: list
+
+
+@dataclass
+class Abstract:
+    width: float
+    height: float
+    pins: dict
+    blocked: list
+
+
+def read_lef(path):
+    """Size, pins and blocked layers of the macro's LEF abstract, as Magic writes it."""
+    text = read_text(path, "LEF abstract")
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.MULTILINE)
+    if size is None:
+        raise DatasheetError(f"{path}: no SIZE line")
+    width, height = number(size.group(1), path), number(size.group(2), path)
+    pins = {}
+    for match in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", text, re.MULTILINE | re.DOTALL):
+        name, body = match.group(1), match.group(2)
+        use = re.search(r"\bUSE\s+(\w+)", body)
+        layers = set(re.findall(r"\bLAYER\s+(\S+)\s*;", body))
+        rects = [tuple(number(value, path) for value in rect)
+                 for rect in re.findall(r"\bRECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", body)]
+        if len(layers) != 1 or not rects:
+            raise DatasheetError(f"{path}: pin {name} needs shapes on exactly one layer, has {sorted(layers)}")
+        pins[name] = Pin(name, use.group(1).lower() if use else "signal", layers.pop(), rects)
+    obstruction = re.search(r"^\s*OBS\s*$(.*?)^\s*END\s*$", text, re.MULTILINE | re.DOTALL)
+    if obstruction is None:
+        raise DatasheetError(f"{path}: no OBS section")
+    blocked = list(dict.fromkeys(re.findall(r"\bLAYER\s+(\S+)\s*;", obstruction.group(1))))
+    return Abstract(width, height, pins, blocked)
+
+
+def pin_place(pin, abstract):
+    """The edge that a signal pin crosses and its centre along that edge, or the span of a strap."""
+    x1, y1, x2, y2 = pin.rects[0]
+    edges = [("left", x1 <= 0), ("right", math.isclose(x2, abstract.width, abs_tol=1e-3)),
+             ("bottom", y1 <= 0), ("top", math.isclose(y2, abstract.height, abs_tol=1e-3))]
+    if pin.use in ("power", "ground"):
+        xs = sorted({value for rect in pin.rects for value in (rect[0], rect[2])})
+        ys = [value for rect in pin.rects for value in (rect[1], rect[3])]
+        return "strap", f"x {xs[0]:.2f} to {xs[-1]:.2f}, y {min(ys):.2f} to {max(ys):.2f}"
+    touched = [edge for edge, touches in edges if touches]
+    if len(touched) != 1:
+        raise DatasheetError(f"pin {pin.name} touches {touched or 'no edge'} of the macro, not one edge")
+    edge = touched[0]
+    centre = (y1 + y2) / 2 if edge in ("left", "right") else (x1 + x2) / 2
+    return edge, f"{'y' if edge in ('left', 'right') else 'x'} {centre:.2f}"
+
+
 def read_plots(path, report_path, record_path):
     """The manifest of make datasheet's plots, which must come from this run and this record."""
     try:
@@ -613,6 +673,9 @@ class Data:
     limits_time: str
     limits_netlists: str
     layout_um: tuple
+    abstract: Abstract
+    macro_um: tuple
+    ibias: dict
     macro_cells: dict
     generated_by: str
 
@@ -658,6 +721,10 @@ def gather(run, config_path, record_path, plots_path, limits_run, limits_command
         "sleep_charge_pc": figure_by_corner(config, values, run, "wake.qref_sleep_pc", corners),
         "powerdown_ua": figure_by_corner(config, values, run, "supply.iref_pd_ua", corners),
     }
+    ibias = {
+        "peak_ua": figure_by_corner(config, values, run, "wake.ibias_peak_ua", corners),
+        "pin_v": figure_by_corner(config, values, run, "wake.vibias_v", corners),
+    }
     limits = {
         "overload": bench_figures(limits_run, "overload", corners, ["recovery_ns", "iin_excursion_mv", "iin_lowest_v"]),
         "pdcap": bench_figures(limits_run, "pdcap", corners, ["cpd_max_pf"]),
@@ -690,6 +757,7 @@ def gather(run, config_path, record_path, plots_path, limits_run, limits_command
         montecarlo=montecarlo, plots=plots, limits_run=relative(limits_run, root), limits_command=limits_command,
         limits_time=modified(limits_run / "spec" / "values.csv"), limits_netlists=netlist_sentence(limit_cells),
         layout_um=layout_size_um(Path(root) / LAYOUT),
+        abstract=read_lef(Path(root) / MACRO_LEF), macro_um=layout_size_um(Path(root) / MACRO_LAYOUT), ibias=ibias,
         macro_cells=macro_cells, generated_by=generated_by)
 
 
@@ -767,8 +835,10 @@ def render(data):
         "",
         paragraph(
             "The analog core contains a PMOS-input two-stage Miller amplifier, an rppd feedback resistor "
-            "with a cap_cmim across it, and a transmission-gate clamp. It is drawn and measures "
-            f"{width:.1f} um by {height:.1f} um. In the sign-off run below, {netlist_sentence(data.macro_cells)}."),
+            "with a cap_cmim across it, and a transmission-gate clamp, and measures "
+            f"{width:.1f} um by {height:.1f} um as drawn. With the bias it forms soutia_afe, which the macro "
+            f"places with the PD input and the sequencer. In the sign-off run below, "
+            f"{netlist_sentence(data.macro_cells)}."),
         "",
         "## Ports",
         "",
@@ -776,6 +846,7 @@ def render(data):
         "|---|---|---|",
     ]
     lines += [f"| {name} | {direction} | {description} |" for name, direction, description in PORTS]
+    lines += macro_lines(data)
 
     lines += [
         "",
@@ -854,6 +925,69 @@ def render(data):
     lines += limit_lines(data)
     lines += curve_lines(data)
     return "\n".join(lines) + "\n"
+
+
+def macro_lines(data):
+    abstract = data.abstract
+    width, height = data.macro_um
+    if not (math.isclose(width, abstract.width, abs_tol=1e-3) and math.isclose(height, abstract.height, abs_tol=1e-3)):
+        raise DatasheetError(f"{MACRO_LEF} gives {abstract.width:g} um by {abstract.height:g} um, "
+                             f"{MACRO_LAYOUT} {width:g} um by {height:g} um: the LEF is stale")
+    missing = [name for name, _, _ in PORTS if name not in abstract.pins]
+    if missing:
+        raise DatasheetError(f"{MACRO_LEF}: no pin {', '.join(missing)}")
+    lines = [
+        "",
+        "## Hard macro",
+        "",
+        paragraph(
+            f"The macro measures {width:.2f} um by {height:.2f} um ({width * height:,.0f} um2). It contains "
+            "soutia_afe (core and bias), the Schmitt input on PD and the sequencer's block, routed by the "
+            "stock OpenROAD flow, and the wires between them, drawn by layout/soutia.py. The table gives "
+            f"each pin as {MACRO_LEF} has it, with the origin at the lower left corner. Every signal pin "
+            "crosses its edge on the layer whose preferred direction runs into the macro and lies on a "
+            "routing track, so the macro must be placed on a multiple of 0.42 um in x and 0.48 um in y."),
+        "",
+        "| Pin | Edge | Layer | Position (um) |",
+        "|---|---|---|---|",
+    ]
+    for name, _, _ in PORTS:
+        edge, where = pin_place(abstract.pins[name], abstract)
+        lines.append(f"| {name} | {edge} | {abstract.pins[name].layer} | {where} |")
+    lines += [
+        "",
+        f"![soutia as drawn, {width:.1f} um by {height:.1f} um]({Path(MACRO_PICTURE).name})",
+        "",
+        "### Views",
+        "",
+        "| View | File | Made by |",
+        "|---|---|---|",
+        f"| GDS | {MACRO_LAYOUT} | make layout |",
+        f"| LEF abstract | {MACRO_LEF} | make lef (Magic) |",
+        "| C-only extracted netlist | build/extracted/soutia.spice | make pex |",
+        "| schematic | circuits/soutia.spice and the routed sequencer's build/rtl/soutia_seq.spice | make rtl-netlists |",
+        "| Verilog-A model of the analog part | model/soutia.va, fitted at each corner | make model |",
+        "",
+        "### Integration",
+        "",
+        bullet("PD must be high while VDD comes up, so that the sequencer starts from its reset state."),
+        bullet("VDD and VSS are TopMetal1 straps across the macro's height, for the vias of the chip's "
+               "TopMetal2 grid."),
+        bullet("The LEF blocks " + ", ".join(abstract.blocked) + " over the whole macro outside the pins, "
+               "so the chip routes over it only on TopMetal2."),
+        bullet("IBIAS sits at BP once awake, so the chip's sink must stay in saturation at the voltages "
+               "below. At wake the pin's current rises to at most the peak below, limited by MB's 100 kOhm "
+               "gate resistor. Capacitance on the pin slows BP's settling and should stay below about "
+               "300 fF, with which BP settled within 1 mV before the clamp opened at slow_cold in a "
+               "single deck of the bias and the core."),
+        "",
+        "| Corner | IBIAS when awake (V) | Peak current out of IBIAS at wake (uA) |",
+        "|---|---|---|",
+    ]
+    for corner in data.corners:
+        lines.append(f"| {corner} | {figure_text(data.ibias['pin_v'][corner])} | "
+                     f"{figure_text(data.ibias['peak_ua'][corner])} |")
+    return lines
 
 
 def monte_carlo_lines(data):

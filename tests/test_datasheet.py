@@ -287,3 +287,70 @@ def test_sleep_entry_is_the_last_rise_after_pulses():
     assert plots.last_rising(time, pd, 0.5) == 6.5
     with pytest.raises(plots.DatasheetError):
         plots.last_rising(time, [1, 1, 1, 1, 1, 1, 1, 1], 0.5)
+
+
+# LEF ABSTRACT
+LEF = """VERSION 5.7 ;
+MACRO soutia
+  CLASS BLOCK ;
+  SIZE 100.000 BY 50.000 ;
+  PIN IIN
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    PORT
+      LAYER Metal3 ;
+        RECT 97.000 20.330 100.000 20.630 ;
+    END
+  END IIN
+  PIN CLK
+    DIRECTION INPUT ;
+    PORT
+      LAYER Metal4 ;
+        RECT 30.090 48.000 30.390 50.000 ;
+    END
+  END CLK
+  PIN VDD
+    USE POWER ;
+    PORT
+      LAYER TopMetal1 ;
+        RECT 40.000 0.500 42.200 20.000 ;
+    END
+    PORT
+      LAYER TopMetal1 ;
+        RECT 40.000 21.500 42.200 49.500 ;
+    END
+  END VDD
+  OBS
+      LAYER Metal1 ;
+        RECT 0.000 0.000 100.000 50.000 ;
+      LAYER TopMetal1 ;
+        RECT 0.000 0.000 100.000 50.000 ;
+  END
+END soutia
+END LIBRARY
+"""
+
+
+def test_lef_known_answer(tmp_path):
+    abstract = datasheet.read_lef(copy_case(tmp_path, "soutia.lef", LEF))
+    assert (abstract.width, abstract.height) == (100.0, 50.0)
+    assert abstract.blocked == ["Metal1", "TopMetal1"]
+    places = {name: datasheet.pin_place(pin, abstract) for name, pin in abstract.pins.items()}
+    assert places == {"IIN": ("right", "y 20.48"), "CLK": ("top", "x 30.24"),
+                      "VDD": ("strap", "x 40.00 to 42.20, y 0.50 to 49.50")}
+
+
+@pytest.mark.parametrize("old, new", [
+    ("  OBS\n", "  BLOCKAGES\n"),
+    ("SIZE 100.000 BY 50.000", "SIZE 100.000"),
+    ("      LAYER Metal4 ;\n", "      LAYER Metal4 ;\n      LAYER Metal5 ;\n"),
+])
+def test_garbled_lef_fails(tmp_path, old, new):
+    with pytest.raises(DatasheetError):
+        datasheet.read_lef(copy_case(tmp_path, "soutia.lef", LEF.replace(old, new)))
+
+
+def test_pin_off_the_edge_fails(tmp_path):
+    abstract = datasheet.read_lef(copy_case(tmp_path, "soutia.lef", LEF.replace("97.000 20.330 100.000", "96.000 20.330 99.000")))
+    with pytest.raises(DatasheetError):
+        datasheet.pin_place(abstract.pins["IIN"], abstract)
