@@ -1,5 +1,9 @@
+import os
+
 import pya
 
+
+BUILD = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "layout")
 
 # LAYERS
 LAYERS = {
@@ -35,6 +39,14 @@ class Drawing:
         self.layout.dbu = 0.001
         self.layout.technology_name = "sg13g2"
         self.top = self.layout.create_cell(name)
+
+    def write(self):
+        path = os.path.join(BUILD, f"{self.top.name}.gds")
+        os.makedirs(BUILD, exist_ok=True)
+        self.layout.write(path)
+        box = self.top.dbbox()
+        print(f"{self.top.name}: {box.width():.2f} um by {box.height():.2f} um, "
+              f"{box.width() * box.height():.0f} um2, {os.path.relpath(path)}")
 
     def box(self, layer, x1, y1, x2, y2):
         index = self.layout.layer(*LAYERS[layer])

@@ -13,7 +13,6 @@ CHILDREN = {
     "soutia_pdin": os.path.join(ROOT, "build", "layout", "soutia_pdin.gds"),
     "soutia_seq": os.path.join(ROOT, "build", "flow", "results", "ihp-sg13g2", "soutia_seq", "base", "6_final.gds"),
 }
-OUTPUT = os.path.join(ROOT, "build", "layout", "soutia.gds")
 
 # ROUTER TRACKS
 # The stock flow's tracks start at the die's origin: Metal2 and Metal4 run
@@ -316,7 +315,4 @@ def seq_rails(seq):
 
 
 if __name__ == "__main__":
-    drawing, width, height = draw()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    drawing.layout.write(OUTPUT)
-    print(f"soutia: {width:.2f} um by {height:.2f} um, {width * height:.0f} um2, {os.path.relpath(OUTPUT, ROOT)}")
+    draw()[0].write()

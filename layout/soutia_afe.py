@@ -5,11 +5,9 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from draw import LAYERS, TEXT, TM1, TRACK, WIRE, Drawing  # noqa: E402
+from draw import BUILD, LAYERS, TEXT, TM1, TRACK, WIRE, Drawing  # noqa: E402
 from soutia_bias import SUPPLY_TAPS  # noqa: E402
 
-BUILD = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "layout")
-OUTPUT = os.path.join(BUILD, "soutia_afe.gds")
 
 # CHANNELS
 BOTTOM = 4.0                        # FB on TopMetal1 below the core
@@ -157,8 +155,4 @@ def draw():
 
 
 if __name__ == "__main__":
-    drawing = draw()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    drawing.layout.write(OUTPUT)
-    box = drawing.top.dbbox()
-    print(f"soutia_afe: {box.width():.2f} um by {box.height():.2f} um, {os.path.relpath(OUTPUT)}")
+    draw().write()

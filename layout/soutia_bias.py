@@ -49,7 +49,6 @@ Y_IBIAS = Y_ROW + 4.8               # Metal2 along MB's drains
 # and Metal3 that cross them
 SUPPLY_TAPS = {"VDD": (4.5, 11.1, 13.1, 15.1), "VSS": (4.5, 11.1, 13.1, 15.1)}
 
-OUTPUT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "layout", "soutia_bias.gds")
 
 
 def row(d, name, kind, gate, x, y):
@@ -171,8 +170,4 @@ def draw():
 
 
 if __name__ == "__main__":
-    drawing = draw()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    drawing.layout.write(OUTPUT)
-    box = drawing.top.dbbox()
-    print(f"soutia_bias: {box.width():.2f} um by {box.height():.2f} um, {os.path.relpath(OUTPUT)}")
+    draw().write()

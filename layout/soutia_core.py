@@ -32,7 +32,6 @@ SIZES = {
 }
 RF_SEGMENTS = 12                    # even, so that both ends of Rf are at its top
 
-OUTPUT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "layout", "soutia_core.gds")
 
 
 def finger(*names):
@@ -381,8 +380,4 @@ def draw():
 
 
 if __name__ == "__main__":
-    drawing = draw()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    drawing.layout.write(OUTPUT)
-    box = drawing.top.dbbox()
-    print(f"soutia_core: {box.width():.2f} um by {box.height():.2f} um, {os.path.relpath(OUTPUT)}")
+    draw().write()

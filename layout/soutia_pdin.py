@@ -19,7 +19,6 @@ SIZES = {
 }
 GAP = 0.8                           # between neighbouring devices in a row
 
-OUTPUT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "layout", "soutia_pdin.gds")
 
 
 def pair(first, second):
@@ -143,8 +142,4 @@ def draw():
 
 
 if __name__ == "__main__":
-    drawing = draw()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    drawing.layout.write(OUTPUT)
-    box = drawing.top.dbbox()
-    print(f"soutia_pdin: {box.width():.2f} um by {box.height():.2f} um, {os.path.relpath(OUTPUT)}")
+    draw().write()
