@@ -12,12 +12,8 @@ soutia supply: active and power-down current of the whole macro, CLK running thr
 
 * CLOCK AND POWER-DOWN
 * CLK rises at 10 ns + k 125 ns, PD falls at 0.3 us and rises again at 2.85 us
-* CLK is two pulse sources in series, each with half of every 1 ns edge, so that ngspice
-* places a time point at the middle of each edge. Without it a 0.4 ns step crosses the
-* clock gate's threshold, Newton does not converge, and a runaway iterate can stop the
-* run with a NaN.
-vclk clk_s clk_mid pulse(0 {vdd/2} 10.5n 0.5n 0.5n 62n 125n)
-vclk_mid clk_mid 0 pulse(0 {vdd/2} 10n 0.5n 0.5n 62n 125n)
+* CLK is one pulse source with 1 ns edges, as an integrator drives it
+vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)
 rclk clk_s clk 1k
 vpd pd_s 0 pulse({vdd} 0 0.3u 1n 1n 2.55u 40u)
 rpd pd_s pd 1k
@@ -40,7 +36,9 @@ cseq_clamp clamp_seq 0 20f
 cseq_ready ready_seq 0 5f
 
 .control
-tran 5n 3.85u
+* A step of 0.4 ns across a CLK edge can leave Newton without convergence in the
+* clock gate, so no step is longer than 0.2 ns.
+tran 5n 3.85u 0 0.2n
 let vhalf = v(vdd)[0] / 2
 meas tran t_ready when v(ready)=vhalf rise=1
 meas tran t_sleep when v(pd)=vhalf rise=1

@@ -13,12 +13,8 @@ soutia wake: whole macro with its sequencer, 2 uA before wake, then 4 uA
 * CLOCK AND POWER-DOWN
 * CLK rises at 10 ns + k 125 ns, PD falls at 0.5 us, so edge 4 is at 0.885 us and edge 16 at 2.385 us
 * PD rises again at 7.6 us to enter sleep with 4 uA flowing
-* CLK is two pulse sources in series, each with half of every 1 ns edge, so that ngspice
-* places a time point at the middle of each edge. Without it a 0.4 ns step crosses the
-* clock gate's threshold, Newton does not converge, and a runaway iterate can stop the
-* run with a NaN.
-vclk clk_s clk_mid pulse(0 {vdd/2} 10.5n 0.5n 0.5n 62n 125n)
-vclk_mid clk_mid 0 pulse(0 {vdd/2} 10n 0.5n 0.5n 62n 125n)
+* CLK is one pulse source with 1 ns edges, as an integrator drives it
+vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)
 rclk clk_s clk 1k
 vpd pd_main 0 pulse({vdd} 0 0.5u 1n 1n 7.1u 40u)
 rpd pd_s pd 1k
@@ -40,7 +36,9 @@ cready ready 0 5f
 xdut vdd 0 iin vref vout ibias pd clk ready soutia
 
 .control
-tran 5n 8u
+* A step of 0.4 ns across a CLK edge can leave Newton without convergence in the
+* clock gate, so no step is longer than 0.2 ns.
+tran 5n 8u 0 0.2n
 let vhalf = v(vdd)[0] / 2
 
 * EVENTS

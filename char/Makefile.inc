@@ -26,3 +26,11 @@ GLITCH_WIDTHS  ?= 1p,0.3n,0.6n,1n,2n,20n
 glitch: rtl-netlists layout
 	$(SIGNOFF) sim char/glitch.toml glitch --corner typ,slow_cold,fast_hot \
 	    --at pulse_height=$(GLITCH_HEIGHTS) --at pulse_width=$(GLITCH_WIDTHS) -j $(CHAR_JOBS)
+
+# WAKE WITH A PLAIN CLOCK SOURCE
+CLOCK_PHASES ?= 0,0.25,0.5,0.75
+
+.PHONY: clock
+clock: rtl-netlists layout
+	$(SIGNOFF) sim char/clock.toml wake_clock --corner typ,slow_cold,slow_hot,fast_hot \
+	    --at phase=$(CLOCK_PHASES) -j $(CHAR_JOBS)

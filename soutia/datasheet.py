@@ -852,6 +852,7 @@ def render(data):
 
     lines += monte_carlo_lines(data)
     lines += limit_lines(data)
+    lines += simulation_lines()
     lines += curve_lines(data)
     return "\n".join(lines) + "\n"
 
@@ -948,6 +949,21 @@ def limit_lines(data):
         corner, value = worst_of[bench, name]
         lines.append(f"| {title} ({unit}) | " + " | ".join(cells) + f" | {figure_text(value)} ({corner}) |")
     return lines
+
+
+def simulation_lines():
+    return [
+        "",
+        "## Simulating the macro",
+        "",
+        paragraph(
+            "The sequencer runs on the kit's cell transistors, whose PSP model gives ngspice no voltage "
+            "limiting. A time step of 0.4 ns across a CLK edge can leave Newton without convergence in the "
+            "clock gate and stop the run with 'Timestep too small'. A testbench that drives CLK from a plain "
+            "pulse source must therefore bound the step, for example `tran 5n 8u 0 0.2n`, which takes about "
+            "three times as long as the same run without the bound. doc/clock.md records the wake at every "
+            "corner and four phases of CLK against PD with such a source."),
+    ]
 
 
 def curve_lines(data):

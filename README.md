@@ -151,6 +151,7 @@ at cf6e70b.
 | `make rtl` | builds the sequencer's netlists (`make rtl-netlists`: Yosys, the OpenROAD flow into build/flow/ and the transistor netlist) and runs every logic check: the Icarus bench on the RTL and both netlists, the check on the cells' transistors, and the bench around the model with the reset test; prints the counts of passed checks, failures and unknown outputs |
 | `make datasheet` | doc/datasheet.md and its plots from the last `signoff run signoff/soutia.toml` (as make check leaves it) and from make mc's record and run folder build/mc, and fails with a message where either is missing; runs the overload, pdcap and track benches of char/datasheet.toml at every corner first |
 | `make glitch` | single PD pulses of several heights and widths with READY high, at typ, slow_cold and fast_hot, from char/glitch.toml, outside CI; prints each run's figures |
+| `make clock` | the wake with CLK from one plain pulse source and the 0.2 ns step bound, at the four corners and four phases of CLK against PD (CLOCK_PHASES), from char/clock.toml, outside CI; prints each run's figures |
 | `make layout-plot` | the layout picture in doc/ |
 
 The project needs `signoff`, the sign-off command, on PATH, with ngspice, OpenVAF,
@@ -172,8 +173,9 @@ benches/fixture.sp. The small-signal benches simulate soutia_afe (stab: soutia_c
 with soutia_bias and the same loads, its Tian probe between OUT and FB) with bias_en
 and clamp_en held by kit inverters, and print no figure unless the clamp is off and the
 bias on. wake and supply run the whole macro, the Schmitt input and the routed
-sequencer included, on transistors. CLK is two pulse sources in series, each with half
-of every edge (doc/failures.rst, "Timestep too small at clock edges"). The wake bench
+sequencer included, on transistors. CLK is one pulse source with 1 ns edges, as an
+integrator drives it, and the tran line bounds the step to 0.2 ns (doc/clock.md and
+doc/failures.rst, "Timestep too small at clock edges"). The wake bench
 also applies PD pulses of 0.5, 0.6 and 0.7 VDD and a full-swing pulse of 3 ns with
 READY high, and prints the largest output error while READY is high.
 
@@ -208,6 +210,8 @@ Four benches are commands rather than decks:
 Run times of one run at typ, one ngspice thread, while other simulations shared the
 8 cores (`signoff sim` of each bench on 2026-12-25): ac, stab, noise, offset and lin
 about 2 s each, wake 88 s, supply 99 s, model about 5 s, rtl 4 s, flow about 50 s.
+With the 0.2 ns step bound of the plain clock source, wake took 419 s and supply 393 s
+at typ on 2026-12-26, run side by side.
 The supply bench carries a second copy of the sequencer on its own supply to give the
 sequencer's share, and the logic dominates the device evaluation time.
 
