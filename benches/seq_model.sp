@@ -27,7 +27,10 @@ rclamp_en clamp_en_drive clamp_en 2k
 rready ready_drive ready 2k
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 .model sequencer d_cosim simulation="ivlng" sim_args=["soutia_seq_cosim.vvp"] delay=100p
-.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
+* The output edges are 200 ps, a cell's edge into a long wire. With 50 ps, ngspice
+* rejected a step just after the shim had run on the fits of the drawn front end,
+* and Icarus stopped on a time reversal.
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
 
 * WIRE LOADS
 cw_pd pd 0 20f
