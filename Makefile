@@ -27,9 +27,13 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # EVERYTHING FROM SOURCE, THEN SIGN-OFF
+# The configurations run side by side, each into its own log, which is printed
+# whole once every run has ended.
 check: rtl layout lef test
-	@failed=0; for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; mkdir -p build; \
-	    $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	    test $${PIPESTATUS[0]} -eq 0 || failed=1; \
+	@mkdir -p build; pids=""; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; cat build/signoff-$$(basename $$config .toml).log; \
 	done; exit $$failed
