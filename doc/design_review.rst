@@ -3,8 +3,12 @@ Design review
 
 The findings come from reading the specification and the plan before any design work
 and working concrete cases through them (DR), from a second reading of the plan
-(R2-1 and R2-2), from the first cut and its waveforms (R3-1 to R3-7), and from
-reading the plan for the drawn core (R4-1 to R4-7). The table keeps each finding
+(R2-1 and R2-2), from the first cut and its waveforms (R3-1 to R3-7), from
+reading the plan for the drawn core (R4-1 to R4-7), from reading the drawn core, the
+model and the sequencer as they landed (R5-1 to R5-8), and from reading the plan for
+the hard macro and the second range with the offset trim (R6-1 to R6-9). R6-1 to R6-7
+and R6-9 belong to the second range and the trim, which are not built yet, so their
+tests come with those parts. The table keeps each finding
 with its failing case, its severity, what changed and the test or run that covers
 it. Where a case was simulated here, the run is named.
 
@@ -219,3 +223,142 @@ it. Where a case was simulated here, the run is named.
      - minor
      - Part of R3-2. OUT is no longer pinned to VREF while the amplifier is biased.
      - wake_vref_current at fast_hot.
+   * - R5-1
+     - The follower's margin row could not fail. Where nothing peaked, the deck
+       set the damping to 0.7071 and printed 65.53 deg whatever the loop did.
+     - serious
+     - benches/follower.sp, run by soutia/follower.py, cuts the extracted
+       soutia_afe's input pair gates on IIN off to a port of their own and puts a
+       Tian probe there, with the clamp and the bias on and 2 uA flowing. It
+       prints pm_deg and crossover_mhz, and no figure where the loop gain does not
+       cross 0 dB. `signoff sim signoff/soutia.toml follower` in a work tree at c83320f gave
+       65.24, 60.35, 63.46 and 64.85 deg at typ, slow_cold, slow_hot and
+       fast_hot. Scratch copies of the extracted core at typ, outside CI, gave
+       57.10 deg with 3 pF more on OUT (a slower second stage), 62.08 deg with
+       1 pF, and 50.45 deg with Cc halved. Doubling Cc raised the margin to
+       74.5 deg at 4.44 MHz, as pole splitting predicts, so Cc doubled is not a
+       slower amplifier in this sense.
+     - follower_stability on the measured margin at every corner.
+   * - R5-2
+     - Every wake slammed the chip's bias source: IBIAS went from 0 V to 1.14 V
+       in 0.3 ns and the bench sink's current peaked at 286 uA.
+     - serious
+     - MB's drain stays on IBIAS and its diode closes through a 100 kOhm rppd
+       gate resistor, with the power-down switch on BP's side. The fixture has a
+       0 V source in the bench sink's drain.
+     - The project's row wake_ibias_current (wake.ibias_peak_ua, at most 20 uA at
+       every corner).
+   * - R5-3
+     - An integrator's plain CLK pulse source with 1 ns edges stopped the whole
+       macro's simulation with "Timestep too small".
+     - serious
+     - A step bound of 0.2 ns on the tran line. Without it, 15 of 16 runs of a
+       plain-clock wake bench ran and fast_hot at a phase of 0.5 stopped. A time
+       point in the middle of each edge did not cure that run, the bound did.
+       The wake and supply benches now drive CLK from one pulse source with the
+       bound, at about three times the run time.
+     - make clock, 16 runs at four corners and four phases of CLK, all ran,
+       recorded in doc/clock.md.
+   * - R5-4
+     - Cf's Metal5 bottom plate was on IIN, 13.2 fF to VSS.
+     - minor
+     - The top plate is on IIN and the bottom plate on FB. The extraction of
+       b8cb11b has 7.8 fF from IIN to VSS and 10.3 fF from FB to VSS.
+     - The extracted netlist and the stability row (63.03 to 70.55 deg in
+       `signoff run signoff/soutia_core.toml` on b8cb11b).
+   * - R5-5
+     - The mirror's end dummies had gate, source and drain on n2, the Miller
+       node.
+     - minor
+     - The dummies are off devices with gate and outer stripe on VSS, and
+       soutia_amp lists them.
+     - LVS and the stability row in signoff/soutia_core.toml.
+   * - R5-6
+     - The sequencer's bench around the model carried the typical fit as typed
+       numbers.
+     - minor
+     - soutia/rtlbench.py fits the model on the extracted soutia_afe at typ in
+       the same run and passes every parameter to benches/seq_model.sp. With the
+       fitted Rf halved in a scratch run, the settled output halved.
+     - rtl_bench, with the fitted a0 and Rf printed beside the counts.
+   * - R5-7
+     - The IBIAS pin's voltage was not stated (0.46 V at slow_cold).
+     - minor
+     - With the gate resistor the pin sits at BP once awake. The wake bench
+       prints it (wake.vibias_v) and the datasheet gives it at each corner with
+       the peak current at wake.
+     - The datasheet's integration notes.
+   * - R5-8
+     - The stock flow's router could not reach the core's pins (FB on TopMetal1,
+       three Metal2 pins at a 0.8 um pitch entering across their direction).
+     - serious
+     - Every signal pin of the macro is on Metal3 (right edge) or Metal4 (top
+       edge), on a routing track, at least two tracks from its neighbour, with
+       its last 2 um alone under the label. A top of three flops in
+       flow/integrate/ places the macro from its LEF and routes it.
+     - integrate_routing and integrate_connected (0 each) in
+       signoff/soutia_macro.toml, and the LEF check there.
+   * - R6-1
+     - Range 2's noise at fast_hot is set by the amplifier's input noise over
+       R2 (2.23 nA in all against 2.0 nA), not by R2 alone.
+     - serious
+     - Belongs to the second range, which is not built yet. The plan budgets the
+       amplifier term and cuts the first stage's input noise by at least 14% at
+       fast_hot.
+     - range2_noise at every corner, with the second range.
+   * - R6-2
+     - Five trim bits cannot give both +12 mV of reach at slow_cold and a step
+       below 1 mV at slow_hot, since the step follows gm1.
+     - serious
+     - Belongs to the offset trim, not built yet. TRIM[5:0] in two's complement,
+       unit about 45 nA, at most 32 units flowing.
+     - trim_range and trim_step at every corner, with the trim.
+   * - R6-3
+     - Latches that follow the raw PD decision pass a new RANGE under an open
+       clamp on a 0.5 ns PD pulse, a 75% error while READY returns.
+     - serious
+     - Belongs to the second range. The latches are transparent only while
+       bias_en is low.
+     - The sequencer's bench and the wake bench pulsing PD after a mode change,
+       with the second range.
+   * - R6-4
+     - Range 2 with Cf unchanged leaves 49.2 deg of margin at fast_hot (about
+       47 deg at 16 uA).
+     - serious
+     - Belongs to the second range. Cf2 of about 1.06 pF is switched in with R2.
+     - range2_stability with no photocurrent and at 16 uA, with the second range.
+   * - R6-5
+     - The range switch cannot be both 250 Ohm at slow_cold and within 50 fF on
+       IIN.
+     - minor
+     - Belongs to the second range. The budget on IIN becomes 200 fF.
+     - The extracted netlist and the range 2 rows, with the second range.
+   * - R6-6
+     - The core cannot stay as drawn once the DAC, R2 and Cf2 are added.
+     - minor
+     - Belongs to the second range and the trim. The core's schematic, pins, area
+       and configuration change with them.
+     - signoff/soutia_core.toml, with the second range.
+   * - R6-7
+     - No window was given for RANGE and TRIM against PD.
+     - minor
+     - Belongs to the second range and the trim. The datasheet will give the
+       window from the latch closing on bias_en.
+     - The sequencer's bench and the datasheet, with the second range.
+   * - R6-8
+     - With soutia_afe undrawn, the estimated wire loads would have to leave the
+       schematics for LVS and the small-signal rows would see no wire between
+       core and bias.
+     - minor
+     - soutia_afe is drawn and is the leaf of the stab and model benches. The
+       wire-load capacitors are gone from the schematics, and only the pin wires
+       are left to the macro, within 10 fF on IIN and 30 fF on VOUT.
+     - signoff/soutia_afe.toml, and the macro's extraction in
+       signoff/soutia_macro.toml.
+   * - R6-9
+     - With a 20% PTAT swing of a tail-tracking trim unit, a die trimmed by more
+       than about 7.5 mV drifts past the 3 mV temperature row.
+     - minor, inferred
+     - Belongs to the trim. No change to the row. A unit that tracks gm1 is the
+       designer's option.
+     - trimmed_offset_temp, with the trim.

@@ -402,3 +402,34 @@ Supply pins on a part of each strap
 Every via stack splits a TopMetal1 strap into separate tiles in Magic, and only the
 labelled tile became a LEF pin. Fix: each stretch of strap between vias carries its
 own label.
+
+Time reversal in the sequencer's bench around the model
+-------------------------------------------------------
+
+Once the model was fitted to the drawn soutia_afe, the sequencer's bench around the
+model stopped at every corner but slow_cold with "time reversal in Icarus Shim VPI" at
+a PD rising edge (4.0, 10.55 or 12.8 us). ngspice rejected a step a few ps behind a
+time at which the shim had already run Icarus, which cannot go back. A step bound of
+2 ns or 0.5 ns on the tran line only moved the failure to another PD edge. Fix: the
+bridge from the logic to the analog side drives 200 ps edges instead of 50 ps, close
+to a cell's edge into a long wire. `signoff sim signoff/soutia.toml rtl` then passed
+at all four corners with 34 checks and no failure.
+
+Plain clock source stopped a wake
+---------------------------------
+
+With CLK from one pulse source with 1 ns edges and ngspice's own step control, 15 of
+16 wake runs at four corners and four phases of CLK ran, and fast_hot at a phase of
+0.5 stopped with "Timestep too small" at 572.5 ns, the start of the first rising CLK
+edge after PD fell. An idle source that placed a time point in the middle of every CLK
+edge did not cure that run. Fix: a step bound of 0.2 ns on the tran line, with which
+all 16 runs of make clock ran, at about three times the run time (doc/clock.md).
+
+Follower margin read from peaking
+---------------------------------
+
+The first follower bench estimated the margin from the closed-loop peaking with a
+second-order model. Where nothing peaked it printed 65.53 deg by construction, and at
+slow_cold it read 56.35 deg where the loop gain gives 60.3 deg. Fix: a Tian probe at
+the input pair's IIN gates, cut off to a port of their own in a copy of the extracted
+netlist, so that the row judges the loop gain itself.

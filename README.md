@@ -7,43 +7,40 @@ more than 1 MHz of bandwidth, from a 1.2 V supply. A power-down pin stops every
 analog current, and a small sequencer wakes the macro in a fixed number of clock
 cycles, so that the output is settled when the LED pulse arrives.
 
-The analog core (amplifier, feedback network and clamp) and the bias are drawn:
-layout/soutia_core.py and layout/soutia_bias.py place the kit's devices with klayout.db,
-and layout/soutia_afe.py places the two side by side as soutia_afe, with MB in line
-with the core's output row and every wire between them drawn. The PD input is drawn as
-well (layout/soutia_pdin.py, 7.0 um by 10.5 um). DRC and LVS are clean, and every row
-runs on the C-only extractions of soutia_afe and soutia_pdin. The sequencer goes through the kit's stock OpenROAD flow (flow/), and
-its routed netlist, clock-tree buffers included, runs on the kit's cell transistors.
-A Verilog-A model of the analog part (model/soutia.va) is fitted at each corner from
-block simulations of the extracted core and carries the sequencer's own bench.
-The macro itself is drawn (layout/soutia.py, 192.1 um by 75.2 um) from soutia_afe,
-soutia_pdin and the routed sequencer, with a LEF abstract from Magic, and a small
-digital top in flow/integrate/ places it from that LEF and routes every pin with the
-stock flow.
+Every block is drawn, and the macro is a hard macro with GDS and a LEF abstract. The
+analog core (amplifier, feedback network and clamp), the bias and the PD input place the
+kit's devices with klayout.db (layout/), and soutia_afe joins the core and the bias with
+MB in line with the core's output row. The sequencer goes through the kit's stock
+OpenROAD flow (flow/) into a block of its own size, and its routed netlist, clock-tree
+buffers included, runs on the kit's cell transistors. layout/soutia.py places soutia_afe,
+the PD input and the routed sequencer in a macro of 172.7 um by 75.2 um and draws the
+wires between them. DRC and LVS are clean on every drawn cell and on the macro, every
+analog row runs on the C-only extractions of soutia_afe and soutia_pdin, and the wake's
+settling is also judged on the flat extraction of the whole macro. A small digital top
+in flow/integrate/ places the macro from its LEF and routes every pin with the stock
+flow. A Verilog-A model of the analog part (model/soutia.va) is fitted at each corner
+from block simulations of the extracted soutia_afe and carries the sequencer's own
+bench.
 
 ## Block diagram
 
 ```
-                        VDD
-                         |
-  IBIAS --------[ soutia_bias ]------- BP, sleep -------------+
-                            ^ bias_en                         |
-                            |                                 |
-  PD --[ soutia_pdin ]--[ soutia_seq ]-- clamp_en -----+      |
-  CLK ----------------------^     |                    |      |
-                                  +-- READY            v      v
-                                       +--- soutia_core, drawn ----------------+
-                                       |        +---- Rf || Cf ----+           |
-                                       |        |                  |           |
-  IIN ---------------------------------|--------+--- INN           |           |
-                                       |          [ amplifier ] ---+-- OUT, FB-|--- VOUT
-  VREF --------------------------------|------------ INP  PMOS pair, Miller Cc |
-                                       |   clamp: OUT to VREF on sleep,        |
-                                       |          OUT to IIN on clamp_en       |
-                                       +---------------------------------------+
+  +--- soutia, 172.7 um by 75.2 um -------------------------------------------------+
+  |                                        +--- soutia_afe ----------------------+ |
+  |                                        |  [ soutia_bias ]--- BP, sleep ---+  | |
+  PD --[ soutia_pdin ]--+                  |        ^ bias_en                 |  |---- IBIAS
+  |                     v                  |        |                         v  | |
+  CLK ----------->[ soutia_seq ]-- bias_en -------->+      +--- soutia_core ---+ | |
+  |                routed block -- clamp_en ---------------->  Rf || Cf         | | |
+  READY <---------      |                  |               |  amplifier, clamp | |---- IIN
+  |                                        |               |  OUT      FB      | |---- VREF
+  |                                        |               +---+--------+------+ | |
+  |                                        |                   +--------+---------------- VOUT
+  |                                        +-------------------------------------+ |
+  +--------------------------------------------------------------------------------+
 ```
 
-![soutia_core as drawn, 95.8 um by 62.4 um](doc/soutia_core_layout.png)
+![soutia as drawn, 172.7 um by 75.2 um](doc/soutia_layout.png)
 
 | Block | File | Contents |
 |---|---|---|
@@ -71,7 +68,7 @@ Metal3 tracks. Two TopMetal1 straps, VSS and VDD, run the height of the macro be
 the channel and soutia_afe, and a chip's TopMetal2 grid drops its vias on them. The
 sequencer joins them on its Metal5 straps and soutia_afe on Metal4.
 
-![soutia as drawn, 192.1 um by 75.2 um](doc/soutia_layout.png)
+![soutia_core as drawn, 95.8 um by 62.4 um](doc/soutia_core_layout.png)
 
 Every signal pin lies on the boundary on a router's track, on a layer that the stock
 flow routes and that enters the macro on its preferred direction, at least two tracks
