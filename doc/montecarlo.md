@@ -21,13 +21,13 @@ log's.
 
 | Item | Value |
 |---|---|
-| Date | 2026-12-25 |
-| Command | `signoff sim char/mc.toml mc --corner slow_cold,slow_hot --samples 100 --at vdd=1.08 -j 4 --out build/mc` |
-| Netlists | as the command reports them: Schematic of soutia_pdin, soutia_seq, soutia_bias |
-| Commit | eda4ff4 |
+| Date | 2026-12-26 |
+| Command | `signoff sim char/mc.toml mc --corner slow_cold,slow_hot --samples 100 --at vdd=1.08 -j 3 --out build/mc` |
+| Netlists | as the command reports them: Schematic of soutia_seq |
+| Commit | 983d1d8 |
 | Corners | slow_cold (ss, 1.08 V, -20 C, res wcs, cap wcs, hbt wcs); slow_hot (ss, 1.08 V, 85 C, res wcs, cap wcs, hbt wcs) |
 | Dies a corner | 100, seeds 1 to 100 |
-| Wall time | 2907 s, 4 simulations at once |
+| Wall time | 4135 s, 3 simulations at once |
 
 ## Yield
 
@@ -40,19 +40,19 @@ log's.
 
 | Corner | Dies | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) | Status |
 |---|---|---|---|---|---|---|
-| slow_cold | 100 | 0.106 | 2.496 | -7.38 | 7.59 | met |
-| slow_hot | 100 | -0.005 | 2.426 | -7.28 | 7.27 | met |
+| slow_cold | 100 | 0.709 | 2.978 | -8.23 | 9.64 | met |
+| slow_hot | 100 | 0.587 | 2.889 | -8.08 | 9.25 | met |
 
 ## Worst dies
 
 | Corner | Figure | Sample | Value | Limit |
 |---|---|---|---|---|
-| slow_cold | settling | 53 | 4.7e-05 % | at most 1 % |
-| slow_cold | bandwidth | 12 | 1.565 MHz | at least 1 MHz |
-| slow_cold | offset | 88 | 7.137 mV | mean and 3 sigma only |
-| slow_hot | settling | 55 | 0.0001855 % | at most 1 % |
-| slow_hot | bandwidth | 29 | 1.55 MHz | at least 1 MHz |
-| slow_hot | offset | 88 | 6.753 mV | mean and 3 sigma only |
+| slow_cold | settling | 66 | 4.556e-05 % | at most 1 % |
+| slow_cold | bandwidth | 19 | 1.556 MHz | at least 1 MHz |
+| slow_cold | offset | 94 | 7.623 mV | mean and 3 sigma only |
+| slow_hot | settling | 75 | 0.0001863 % | at most 1 % |
+| slow_hot | bandwidth | 57 | 1.548 MHz | at least 1 MHz |
+| slow_hot | offset | 94 | 7.173 mV | mean and 3 sigma only |
 
 ## Failed dies
 
