@@ -12,8 +12,10 @@ soutia macro wake: settling at READY with 2 uA before wake, for the extracted ma
 * CLOCK AND POWER-DOWN
 * CLK rises at 10 ns + k 125 ns and PD falls at 0.5 us, so READY rises near 2.39 us.
 * The run stops at 4 us: the flat extraction carries every wire of the sequencer,
-* and the wake bench's PD pulses and sleep entry are judged on the schematic.
-* CLK is split into two half-edge sources for the reason given in the wake bench.
+* and the wake bench's PD pulses and sleep entry are judged in signoff/soutia.toml.
+* CLK is split into two half-edge sources, the remedy for 'Timestep too small' that
+* the benches used before the plain source with its 0.2 ns step bound. It keeps the
+* flat run at a third of the bound's run time.
 vclk clk_s clk_mid pulse(0 {vdd/2} 10.5n 0.5n 0.5n 62n 125n)
 vclk_mid clk_mid 0 pulse(0 {vdd/2} 10n 0.5n 0.5n 62n 125n)
 rclk clk_s clk 1k

@@ -88,21 +88,18 @@ of 0.42 um in x and 0.48 um in y; flow/integrate/ places it at (26.88, 30.24).
 | VSS, VDD | straps | TopMetal1 | x 40.48 to 42.68 and 44.32 to 46.52, full height |
 
 IIN's wire from its pin to soutia_afe is about 7 um long, over 140 um from CLK and
-the sequencer. make pex prints 0.61 fF on IIN and 0.93 fF on VOUT for the wires from
+the sequencer. make pex prints 0.61 fF on IIN and 0.94 fF on VOUT for the wires from
 the pins to soutia_afe (budgets 10 fF and 30 fF).
 
-`signoff run signoff/soutia_macro.toml -j 2` on the tree committed as 6d9cb94 ended
-SIGNOFF PASS in 11 minutes: DRC, LVS, the LEF check, an area of 14,455 um2 against
-15,000 um2, the planted slip caught by LVS, and the rows below. The settling row runs
-benches/macro_wake.sp, the wake bench cut at 4 us, on the macro's flat C-only
-extraction, about 5 minutes a corner. The whole wake bench on the same extraction gave
-the same 0.0109% at typ in 11.5 minutes.
-
-| Row | Limit | typ | slow_cold | fast_hot |
-|---|---|---|---|---|
-| settling at READY, 2 uA, extracted macro | at most 1% | 0.0109% | 0.0062% | 0.0171% |
-| router violations in the integrator's top | 0 | 0 | | |
-| pins left open in the integrator's top | 0 | 0 | | |
+signoff/soutia_macro.toml signs off the macro whole: DRC, LVS against circuits/ and the
+sequencer's routed netlist, the LEF check, the area of 12,995 um2 against 15,000 um2, a
+planted wiring slip in the channel that LVS must catch, and the rows in Results. Its
+settling row runs benches/macro_wake.sp, the wake bench cut at 4 us with the two
+half-edge clock sources, on the macro's flat C-only extraction with the sequencer's
+cells, about 5 minutes a corner. The whole wake bench on the same extraction gave the
+same 0.0109% at typ in 11.5 minutes. The cut deck keeps the split edges rather than the
+plain source with the 0.2 ns step bound, which costs about three times the run time in
+the wake bench; it was not run on the flat extraction with the bound.
 
 In the integrator's run (flow/integrate/, make integrate) a top of three flops drives
 PD and samples READY, and the analog pins go straight to top-level pins, held from
@@ -112,73 +109,69 @@ both supply nets in one piece with the macro on them.
 
 ## Results
 
-The sign-off run `signoff run signoff/soutia.toml -j 2` of commit 9abbe58 on 2026-12-26
-ended SIGNOFF PASS (all 22 rows and the three planted faults) with soutia_afe and
-soutia_pdin drawn and run from their C-only extractions (312 fF of wiring in
-soutia_afe) and the routed sequencer from its netlist. Its new own row, the peak current
-out of IBIAS at wake, was 11.2 to 12.6 uA (at most 20 uA). The status column still says
-"met on the schematic", because the small-signal benches drive bias_en and clamp_en
-through the kit's inverter, whose schematic they simulate, and the wake and supply
-benches hold the sequencer's netlist. The table below is from the earlier run of
-cf6e70b.
+.ci/run on a clean clone of f235268 with an empty HOME on 2026-12-26 ended SIGNOFF
+PASS for all six configurations, with every planted fault caught, and took 805 s
+(the configurations run side by side). signoff/pending is empty. The figures below are
+from that run. Worst is the worst value over the corners that the row names. The
+corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss,
+1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C). The last column says what each row's
+bench simulated. signoff's status column says "met on the schematic" for the rows of
+signoff/soutia.toml, because those benches also hold the kit's inverter that drives
+bias_en and clamp_en, or the sequencer's routed netlist, from their schematics.
 
-Figures from the sign-off run `signoff run signoff/soutia.toml -j 4` of commit cf6e70b
-on 2026-12-25, which ended SIGNOFF PASS (all 21 rows and the three planted faults).
-Every analog row runs on the core's C-only extraction (238 fF of wiring), with the bias
-block, the Schmitt input and the routed sequencer from their netlists; signoff's status
-column says "met on the schematic" for that reason. Worst is the worst value over the
-corners that the row names. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss,
-1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C).
-The sign-off run of .ci/run on a clean clone of 55c6347 with an empty HOME printed the
-same values.csv, ended SIGNOFF PASS for soutia and for soutia_core, and the whole of
-.ci/run took 387 s. doc/datasheet.md comes from that run, by make datasheet in the same
-clone, with the wake timing, the operating limits and the main curves. .ci/run on a
-clean clone of 53bb38c, after the fix to make layout in doc/failures.rst ("Planted
-fault missed while two drawings ran at once"), printed the same values.csv, ended
-SIGNOFF PASS for both configurations and took 394 s.
+| Row | Limit | Worst | Where | Range | Extracted in the run |
+|---|---|---|---|---|---|
+| transimpedance | 98 to 102 dBOhm | 99.12 dBOhm | fast_hot | 99.12 to 100.85 | soutia_afe |
+| bandwidth | at least 1 MHz | 1.51 MHz | slow_hot | 1.51 to 2.30 | soutia_afe |
+| noise, 1 kHz to 1 MHz | at most 1.0 nA rms | 0.77 nA | fast_hot | 0.56 to 0.77 | soutia_afe |
+| settling at READY, 2 uA | at most 1% | 0.00009% | slow_hot | 0 to 0.00009 | soutia_afe, soutia_pdin; sequencer's routed netlist |
+| offset, mean and 3 sigma of 30 samples | within 15 mV | 7.14 mV | slow_cold | -6.15 to 7.14 | soutia_afe |
+| active current | at most 120 uA | 84.2 uA | typ | | soutia_afe, soutia_pdin; sequencer's routed netlist |
+| power-down current | at most 2 uA | 0.69 uA | fast_hot | | soutia_afe, soutia_pdin; sequencer's routed netlist |
+| phase margin | at least 50 deg | 63.2 deg | fast_hot | 63.2 to 70.7 | soutia_afe |
+| output at 4 uA after wake | 0.83 to 0.87 V | 0.847 V | typ | | soutia_afe, soutia_pdin; sequencer's routed netlist |
+| output above VREF at 2 uA after wake | 158.9 to 251.7 mV | 180.8 mV | fast_hot | 180.8 to 220.6 | soutia_afe, soutia_pdin; sequencer's routed netlist |
+| model bandwidth against the transistors | at most 10% | 1.20% | fast_hot | 0.66 to 1.20 | soutia_afe |
+| sequencer's bench around the model, failures | 0 | 0 | typ | 34 checks | the model fitted to soutia_afe |
+| reset test, unknown outputs | 0 | 0 | | RTL and routed netlist | none, logic |
+| router violations of the sequencer's flow | 0 | 0 | | | none, flow |
+| setup slack, slow and fast, 5% derate | at least 0 ns | 10.33 ns | | | routed sequencer |
+| hold slack, slow and fast, 5% derate | at least 0 ns | 0.073 ns | | | routed sequencer |
+| nonlinearity at 1.08 V (stretch) | at most 1% | 0.0025% | slow_hot | | soutia_afe |
+| phase margin, 30 samples at 1.08 V (stretch) | at least 50 deg | 62.6 deg | fast_hot | 62.6 to 70.9 | soutia_afe |
+| VREF current in power-down (own row) | at most 1 uA | 0.26 uA | fast_hot | 0.005 to 0.26 | soutia_afe, soutia_pdin; sequencer's routed netlist |
+| peak VREF current while clamped at wake, 2 uA (own row) | at most 10 uA | 3.98 uA | fast_hot | 3.05 to 3.98 | soutia_afe, soutia_pdin; sequencer's routed netlist |
+| peak current out of IBIAS at wake (own row) | at most 20 uA | 12.6 uA | fast_hot | 11.2 to 12.6; 286 uA before the gate resistor | soutia_afe, soutia_pdin; sequencer's routed netlist |
+| VREF charge at sleep entry, 4 uA (own row) | at most 1 pC | 0.85 pC | slow_hot | 0.67 to 0.85 | soutia_afe, soutia_pdin; sequencer's routed netlist |
+| output error while READY is high over PD pulses (own row) | at most 1% | 0.35% | slow_hot | 0.04 to 0.35 | soutia_afe, soutia_pdin; sequencer's routed netlist |
+| phase margin of the clamped follower, loop gain (own row) | at least 50 deg | 60.4 deg | slow_cold | 60.4 to 65.2 | soutia_afe, its input pair's IIN gates cut for the probe |
+| settling at READY on the whole macro (signoff/soutia_macro.toml) | at most 1% | 0.016% | fast_hot | 0.006 to 0.016, typ, slow_cold, fast_hot | soutia, flat, the sequencer's cells included |
+| router violations in the integrator's top (soutia_macro) | 0 | 0 | | | LEF and GDS of soutia |
+| pins left open in the integrator's top (soutia_macro) | 0 | 0 | | | LEF and GDS of soutia |
+| bandwidth of soutia_afe alone (soutia_afe) | at least 1 MHz | 1.51 MHz | slow_hot | 1.51 to 2.30, typ, slow_hot, fast_hot | soutia_afe |
+| M7 copy against six times IBIAS (soutia_bias) | within 5% | 2.79% | fast_hot | -0.50 to 2.79, typ, slow_cold, fast_hot | soutia_bias |
+| Schmitt hysteresis (soutia_pdin) | at least 150 mV | 218 mV | fast_hot | 218 to 286, typ, slow_cold, fast_hot | soutia_pdin |
+| phase margin of the core alone (soutia_core) | at least 50 deg | 63.2 deg | fast_hot | 63.2 to 70.7, typ, slow_cold, fast_hot | soutia_core, with soutia_bias's schematic |
 
-| Row | Limit | Worst | Where | Range over the corners |
-|---|---|---|---|---|
-| transimpedance | 98 to 102 dBOhm | 99.12 dBOhm | fast_hot | 99.12 to 100.85 |
-| bandwidth | at least 1 MHz | 1.52 MHz | slow_hot | 1.52 to 2.30 |
-| noise, 1 kHz to 1 MHz | at most 1.0 nA rms | 0.78 nA | fast_hot | 0.57 to 0.78 |
-| settling at READY, 2 uA | at most 1% | 0.00009% | slow_hot | 0 to 0.00009 |
-| offset, mean and 3 sigma of 30 samples | within 15 mV | 8.70 mV | slow_cold | -7.99 to 8.70 (slow_hot -7.89 to 8.36) |
-| active current | at most 120 uA | 84.1 uA | typ | |
-| power-down current | at most 2 uA | 0.69 uA | fast_hot | |
-| phase margin | at least 50 deg | 62.9 deg | fast_hot | 62.9 to 70.5 |
-| output at 4 uA after wake | 0.83 to 0.87 V | 0.847 V | typ | |
-| output above VREF at 2 uA after wake | 158.9 to 251.7 mV | 180.6 mV | fast_hot | 180.6 to 220.6 |
-| model bandwidth against the transistors | at most 10% | 1.16% | fast_hot | 0.65 to 1.16 |
-| sequencer's bench around the model, failures | 0 | 0 | | 34 checks |
-| reset test, unknown outputs | 0 | 0 | | RTL and routed netlist |
-| router violations of the sequencer's flow | 0 | 0 | | |
-| setup slack, slow and fast, 5% derate | at least 0 ns | 10.37 ns | | |
-| hold slack, slow and fast, 5% derate | at least 0 ns | 0.075 ns | | |
-| nonlinearity at 1.08 V (stretch) | at most 1% | 0.0025% | slow_hot | |
-| phase margin, 30 samples at 1.08 V (stretch) | at least 50 deg | 62.3 deg | fast_hot | 62.3 to 70.8 |
-| VREF current in power-down (own row) | at most 1 uA | 0.26 uA | fast_hot | 0.005 to 0.26 |
-| peak VREF current while clamped at wake, 2 uA (own row) | at most 10 uA | 4.21 uA | fast_hot | 3.24 to 4.21; the first cut had 39 to 65 uA |
-| VREF charge at sleep entry, 4 uA (own row) | at most 1 pC | 0.86 pC | slow_hot | 0.67 to 0.86 |
-| output error while READY is high over PD pulses (own row) | at most 1% | 0.39% | slow_hot | 0.07 to 0.39 |
-| phase margin of the clamped follower (own row) | at least 50 deg | 56.4 deg | slow_cold | 56.4 to 65.5 |
+The areas are 12,995 um2 for the macro (at most 15,000 um2), 8,427 um2 for
+soutia_afe, 5,978 um2 for soutia_core, 681 um2 for soutia_bias and 74 um2 for
+soutia_pdin. make pex on the same clone printed 0.61 fF on IIN and 0.94 fF on VOUT for
+the wires from the pins to soutia_afe.
 
 The wake takes the clamp off on the 4th and raises READY on the 16th rising CLK edge
-after PD falls at every corner, 385.5 to 386.1 ns and 1885.5 to 1886.2 ns after PD
-falls in the wake bench. signoff/pending is empty.
+after PD falls at every corner. make clock ran the wake with a plain CLK pulse source
+at four corners and four phases (doc/clock.md), and all 16 runs settled with the same
+counts.
 
-make mc at 1.08 V on a clean clone of eda4ff4 (4 simulations at once, 2907 s) met
-settling and bandwidth in 100 of 100 dies at slow_cold and at slow_hot, a yield of at
-least 97.05% at 95% confidence, with the offset's mean and 3 sigma at -7.38 to 7.59 mV
-(slow_cold) and -7.28 to 7.27 mV (slow_hot). In circuits and logic, eda4ff4 differs
-from cf6e70b only in how the sequencer handles a PD pulse while READY is high (READY's
-flop holding the bias and the clamp), which the Monte Carlo deck does not apply. make
-corners on a clean clone of 25c6718 met every row at every corner and at the three
-crossings (doc/corners.md), and make typ, size, layout, pex, model and rtl then ran
-with exit 0 on the same clone. make glitch applies single PD pulses outside CI
-(doc/failures.rst, "READY over a disturbed output after a PD pulse"), and
-doc/wake_waveforms.md records what the wake's waveforms show beyond the printed
-figures.
+make mc at 1.08 V on a clean clone of 983d1d8, whose circuits are those of f235268 and
+whose drawing scripts differ only in how they write their GDS, met settling and bandwidth in 100 of 100 dies at slow_cold and at slow_hot,
+a yield of at least 97.05% at 95% confidence, with the offset's mean and 3 sigma at
+-8.23 to 9.64 mV (slow_cold) and -8.08 to 9.25 mV (slow_hot) (doc/montecarlo.md, 4135 s
+with 3 simulations at once). make corners and make glitch were not run again in this
+round. doc/corners.md is from 25c6718, before soutia_afe and soutia_pdin were drawn, and
+doc/failures.rst ("READY over a disturbed output after a PD pulse") records the glitch
+runs of cf6e70b. doc/wake_waveforms.md records what the wake's waveforms show beyond
+the printed figures.
 
 ## Ports
 
@@ -203,9 +196,12 @@ make check   # builds from source, runs pytest, the logic checks and signoff run
 ```
 
 Those that simulate build what they need first (the sequencer's netlists and the drawn
-core). make typ, corners, mc, size, layout, pex, model, rtl and datasheet were each
-run on a clean clone (Results names the commits); make glitch ran in a working tree
-at cf6e70b.
+cells). In this round make layout, lef and check ran in .ci/run on a clean clone of
+f235268, make pex and datasheet on the same clone, make mc on a clean clone of 983d1d8,
+make clock in a work tree at bd81c8e with the step bound in place, and make integrate on
+a clean clone of the macro's branch before it was merged. make typ, corners, size,
+model, rtl and glitch were last run in earlier rounds (Results names those runs where
+their figures are used).
 
 | Target | What it does and prints |
 |---|---|
@@ -225,7 +221,7 @@ at cf6e70b.
 | `make layout-plot` | the pictures of soutia_core and of the macro in doc/ |
 
 The project needs `signoff`, the sign-off command, on PATH, with ngspice, OpenVAF,
-KLayout, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
+KLayout, Magic (for the LEF), Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
 and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are in requirements.txt
 (matplotlib for the datasheet's plots), which .ci/run installs into a fresh virtual
 environment in build/venv. Only a last line of SIGNOFF PASS is signed off. SIGNOFF

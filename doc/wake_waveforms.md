@@ -77,6 +77,42 @@ and PD rises at 6 us.
   sleep starts from another state than the bench's. A second wake 0.7 us or 1.5 us
   after sleep entry settled to 0.0005% or better at READY at both corners.
 
+## The drawn front end with the gate resistor
+
+The wake decks that `signoff run signoff/soutia.toml -j 4` left in
+build/signoff/soutia/spec/wake/typ and .../slow_cold in a work tree at c83320f (the
+circuits and drawings of f235268, soutia_afe and soutia_pdin extracted, CLK from one
+pulse source with the 0.2 ns step bound) were run again with ngspice, unchanged except
+for `wrdata` of the same signals and of MB's gate node between the power-down switch and
+the gate resistor. As before, the scratch copies and their waveforms are not part of the
+project. Means of the supply current are taken over time, not over samples.
+
+| Signal | typ | slow_cold |
+|---|---|---|
+| VDD current asleep, CLK running, mean | 0.12 uA | 0.085 uA |
+| VDD current awake after READY, mean (median) | 83.1 uA (83.0 uA) | 79.3 uA (79.2 uA) |
+| IBIAS asleep, pin voltage | 0, 0 V | 0, 0 V |
+| IBIAS at wake, largest current | 10.8 uA at 48 ns, no overshoot above the steady current | 10.5 uA at 128 ns |
+| IBIAS awake, pin voltage | 10.5 uA, 0.795 V | 10.3 uA, 0.608 V |
+| BP within 1 mV of its final value | 142 ns after PD falls | 202 ns after PD falls |
+| VREF current while clamped, largest | 3.4 uA | 3.2 uA |
+| VOUT while clamped, peak and when | 0.721 V, 68 ns after PD falls | 0.771 V, 104 ns after PD falls |
+| VOUT and IIN when the clamp opens (386 ns) | 0.449 V and 0.449 V | 0.455 V and 0.449 V |
+| IIN after the clamp opens, lowest | 0.429 V | 0.430 V |
+| VREF current at sleep entry, peak | 124 uA | 60 uA |
+| IBIAS at sleep entry, largest | 11.9 uA | 11.2 uA |
+| VOUT and IIN 0.4 us after sleep entry, 4 uA flowing | 0.447 V and 0.445 V | 0.438 V and 0.428 V |
+| BP, n1, n2, tail awake | 0.795, 0.338, 0.327, 0.832 V | 0.608, 0.404, 0.397, 0.901 V |
+| Tail 0.4 us after sleep entry | 0.60 V | 0.69 V |
+
+- **The pulse into the bias source is gone.** At wake the current out of IBIAS rises to
+  its steady 10.5 uA without overshoot, and at sleep entry it stays below 12 uA. BP
+  settles about 180 ns before the clamp opens at both corners.
+- **Everything else is as before.** The follower's rise of VOUT and IIN while clamped,
+  the VREF pulse at sleep entry and the slow decay of the tail after it match the first
+  table within a few mV, so the findings above still hold. The 6 mV between VOUT and
+  IIN at slow_cold when the clamp opens is the 2 uA across the OUT-to-IIN gate.
+
 ## PD pulses with READY high
 
 The wake decks of the CI run of 55c6347 (typ and slow_cold) were rerun with the
