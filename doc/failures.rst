@@ -316,7 +316,7 @@ Planted fault missed while two drawings ran at once
 although it was at 55c6347. signoff builds the planted faults side by side, and both
 layout faults ran make layout at the same moment. The kit's PCell library writes its
 preprocessed modules into the temporary folder under fixed names and removes them
-after loading, so one klayout run lost /tmp/rfpmos_code_pre.py to the other. klayout
+after loading, so one klayout run lost the module rfpmos_code_pre.py to the other. klayout
 printed the error and exited 0 without drawing, make layout went on with the old,
 unpatched drawing in the fault's copy, and the stability row passed on it.
 
