@@ -972,6 +972,8 @@ def macro_lines(data):
         "### Integration",
         "",
         bullet("PD must be high while VDD comes up, so that the sequencer starts from its reset state."),
+        bullet("A testbench of the chip that drives CLK from a plain pulse source must bound the "
+               "simulator's step to 0.2 ns (see Simulating the macro)."),
         bullet("VDD and VSS are TopMetal1 straps across the macro's height, for the vias of the chip's "
                "TopMetal2 grid."),
         bullet("The LEF blocks " + ", ".join(abstract.blocked) + " over the whole macro outside the pins, "
