@@ -109,10 +109,12 @@ both supply nets in one piece with the macro on them.
 
 ## Results
 
-.ci/run on a clean clone of f235268 with an empty HOME on 2026-12-26 ended SIGNOFF
-PASS for all six configurations, with every planted fault caught, and took 805 s
+.ci/run on a clean clone of 16881f4 with an empty HOME on 2026-12-26 ended SIGNOFF
+PASS for all six configurations, with every planted fault caught, and took 787 s
 (the configurations run side by side). signoff/pending is empty. The figures below are
-from that run. Worst is the worst value over the corners that the row names. The
+from that run, whose values.csv of every configuration equals that of the same run on a
+clean clone of f235268 (805 s). doc/datasheet.md comes from the run of 16881f4, by make
+datasheet in the same clone. Worst is the worst value over the corners that the row names. The
 corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss,
 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C). The last column says what each row's
 bench simulated. signoff's status column says "met on the schematic" for the rows of
@@ -155,7 +157,7 @@ bias_en and clamp_en, or the sequencer's routed netlist, from their schematics.
 
 The areas are 12,995 um2 for the macro (at most 15,000 um2), 8,427 um2 for
 soutia_afe, 5,978 um2 for soutia_core, 681 um2 for soutia_bias and 74 um2 for
-soutia_pdin. make pex on the same clone printed 0.61 fF on IIN and 0.94 fF on VOUT for
+soutia_pdin. make pex on the clone of f235268 printed 0.61 fF on IIN and 0.94 fF on VOUT for
 the wires from the pins to soutia_afe.
 
 The wake takes the clamp off on the 4th and raises READY on the 16th rising CLK edge
@@ -196,8 +198,8 @@ make check   # builds from source, runs pytest, the logic checks and signoff run
 ```
 
 Those that simulate build what they need first (the sequencer's netlists and the drawn
-cells). In this round make layout, lef and check ran in .ci/run on a clean clone of
-f235268, make pex and datasheet on the same clone, make mc on a clean clone of 983d1d8,
+cells). In this round make layout, lef and check ran in .ci/run on clean clones of
+f235268 and 16881f4, make pex on the first and make datasheet on the second, make mc on a clean clone of 983d1d8,
 make clock in a work tree at bd81c8e with the step bound in place, and make integrate on
 a clean clone of the macro's branch before it was merged. make typ, corners, size,
 model, rtl and glitch were last run in earlier rounds (Results names those runs where
