@@ -13,9 +13,10 @@ MHz clock wakes the macro in a fixed number of cycles, so that VOUT has settled 
 rises.
 
 The analog core contains a PMOS-input two-stage Miller amplifier, an rppd feedback resistor
-with a cap_cmim across it, and a transmission-gate clamp. It is drawn and measures 95.8 um
-by 62.4 um. In the sign-off run below, soutia_core runs from its extraction and soutia_bias,
-soutia_pdin and soutia_seq from their netlists.
+with a cap_cmim across it, and a transmission-gate clamp, and measures 95.8 um by 62.4 um as
+drawn. With the bias it forms soutia_afe, which the macro places with the PD input and the
+sequencer. In the sign-off run below, soutia_afe and soutia_pdin run from their extractions
+and soutia_seq from its netlist.
 
 ## Ports
 
@@ -30,6 +31,61 @@ soutia_pdin and soutia_seq from their netlists.
 | PD | input | power-down, high for sleep, asynchronous to CLK. PD must be high while VDD comes up |
 | CLK | input | 8 MHz wake clock. It may keep running in sleep |
 | READY | output | rises once VOUT has settled after wake, low in sleep |
+
+## Hard macro
+
+The macro measures 172.72 um by 75.24 um (12,995 um2). It contains soutia_afe (core and
+bias), the Schmitt input on PD and the sequencer's block, routed by the stock OpenROAD flow,
+and the wires between them, drawn by layout/soutia.py. The table gives each pin as
+build/lef/soutia.lef has it, with the origin at the lower left corner. Every signal pin
+crosses its edge on the layer whose preferred direction runs into the macro and lies on a
+routing track, so the macro must be placed on a multiple of 0.42 um in x and 0.48 um in y.
+
+| Pin | Edge | Layer | Position (um) |
+|---|---|---|---|
+| VDD | strap | TopMetal1 | x 44.32 to 46.52, y 0.50 to 74.74 |
+| VSS | strap | TopMetal1 | x 40.48 to 42.68, y 0.50 to 74.74 |
+| IIN | right | Metal3 | y 43.68 |
+| VREF | right | Metal3 | y 46.56 |
+| VOUT | right | Metal3 | y 49.44 |
+| IBIAS | right | Metal3 | y 52.32 |
+| PD | top | Metal4 | x 0.84 |
+| CLK | top | Metal4 | x 35.70 |
+| READY | top | Metal4 | x 36.96 |
+
+![soutia as drawn, 172.7 um by 75.2 um](soutia_layout.png)
+
+### Views
+
+| View | File | Made by |
+|---|---|---|
+| GDS | build/layout/soutia.gds | make layout |
+| LEF abstract | build/lef/soutia.lef | make lef (Magic) |
+| C-only extracted netlist | build/extracted/soutia.spice | make pex |
+| schematic | circuits/soutia.spice and the routed sequencer's build/rtl/soutia_seq.spice | make rtl-netlists |
+| Verilog-A model of the analog part | model/soutia.va, fitted at each corner | make model |
+
+### Integration
+
+- PD must be high while VDD comes up, so that the sequencer starts from its reset state.
+- A testbench of the chip that drives CLK from a plain pulse source must bound the
+  simulator's step to 0.2 ns (see Simulating the macro).
+- VDD and VSS are TopMetal1 straps across the macro's height, for the vias of the chip's
+  TopMetal2 grid.
+- The LEF blocks GatPoly, Metal1, Metal2, Metal3, Metal4, Metal5, TopMetal1 over the whole
+  macro outside the pins, so the chip routes over it only on TopMetal2.
+- IBIAS sits at BP once awake, so the chip's sink must stay in saturation at the voltages
+  below. At wake the pin's current rises to at most the peak below, limited by MB's 100 kOhm
+  gate resistor. Capacitance on the pin slows BP's settling and should stay below about 300
+  fF, with which BP settled within 1 mV before the clamp opened at slow_cold in a single
+  deck of the bias and the core.
+
+| Corner | IBIAS when awake (V) | Peak current out of IBIAS at wake (uA) |
+|---|---|---|
+| typ | 0.7953 | 12.02 |
+| slow_cold | 0.6078 | 11.22 |
+| slow_hot | 0.6648 | 11.16 |
+| fast_hot | 0.9988 | 12.63 |
 
 ## Wake-up
 
@@ -46,67 +102,67 @@ period of 125 ns.
 
 | Corner | PD to bias_en (ns) | Clamp release (CLK edge) | Clamp release (ns) | READY (CLK edge) | READY (ns) |
 |---|---|---|---|---|---|
-| typ | 0.6 | 4 | 385.7 | 16 | 1885.8 |
-| slow_cold | 0.9 | 4 | 386.1 | 16 | 1886.2 |
-| slow_hot | 0.9 | 4 | 386.1 | 16 | 1886.2 |
-| fast_hot | 0.5 | 4 | 385.5 | 16 | 1885.5 |
+| typ | 0.6 | 4 | 385.6 | 16 | 1885.7 |
+| slow_cold | 0.9 | 4 | 386.0 | 16 | 1886.2 |
+| slow_hot | 0.8 | 4 | 386.0 | 16 | 1886.1 |
+| fast_hot | 0.4 | 4 | 385.4 | 16 | 1885.5 |
 
 ### Current into VREF
 
 VREF is the chip's reference and must supply the macro's own transients. While the clamp
 holds the waking amplifier as a follower of VREF, the current between the macro and VREF
-peaks at 4.212 uA (fast_hot) with 2 uA of photocurrent. Entering sleep, the clamp returns
-the charge of VOUT and the ADC's capacitor into VREF, at most 0.8569 pC (slow_hot) with 4 uA
+peaks at 3.978 uA (fast_hot) with 2 uA of photocurrent. Entering sleep, the clamp returns
+the charge of VOUT and the ADC's capacitor into VREF, at most 0.8463 pC (slow_hot) with 4 uA
 flowing. The reference buffer must take both as short pulses. In sleep VREF also carries the
 photocurrent.
 
 | Corner | Peak while clamped at wake, 2 uA (uA) | Charge at sleep entry, 4 uA (pC) | Power-down, dark (uA) |
 |---|---|---|---|
-| typ | 3.611 | 0.6929 | 0.0127 |
-| slow_cold | 3.284 | 0.7733 | 0.004992 |
-| slow_hot | 3.245 | 0.8569 | 0.02551 |
-| fast_hot | 4.212 | 0.6708 | 0.2577 |
+| typ | 3.424 | 0.6839 | 0.01272 |
+| slow_cold | 3.151 | 0.76 | 0.005016 |
+| slow_hot | 3.055 | 0.8463 | 0.02551 |
+| fast_hot | 3.978 | 0.6682 | 0.2577 |
 
 ## Results
 
 The figures below come from the sign-off run `signoff run signoff/soutia.toml`, whose report
-in build/signoff/soutia was written at 2026-12-25 20:12 UTC and ends SIGNOFF PASS. The
+in build/signoff/soutia was written at 2026-12-26 02:54 UTC and ends SIGNOFF PASS. The
 report records neither the command's options nor a commit. The datasheet was generated from
-the work tree at 55c6347 with no change to a tracked file, and every input of the run
+the work tree at 8822b42 with no change to a tracked file, and every input of the run
 matches it.
 
 The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, res wcs, cap wcs),
 slow_hot (ss, 1.08 V, 85 C, res wcs, cap wcs), fast_hot (ff, 1.32 V, 85 C, res bcs, cap
 bcs). Worst is the worst value over the corners or samples that the row names, and the range
 runs over the same. The netlist column gives what each row's bench simulated. The command
-reports its rows as met on the schematic, as soutia_bias, soutia_pdin and soutia_seq have no
-layout.
+reports its rows as met on the schematic, as soutia_seq has no layout.
 
 | Row | Limit | Worst | Where | Range | Netlists | Status |
 |---|---|---|---|---|---|---|
-| DC transimpedance | at least 98, at most 102 dBOhm | 99.12 dBOhm | fast_hot | 99.12 to 100.8 | soutia_core extracted, soutia_bias from its netlist | met |
-| -3 dB bandwidth of the transimpedance | at least 1 MHz | 1.517 MHz | slow_hot | 1.517 to 2.3 | soutia_core extracted, soutia_bias from its netlist | met |
-| input-referred noise over 1 kHz to 1 MHz | at most 1 nA | 0.7775 nA | fast_hot | 0.5685 to 0.7775 | soutia_core extracted, soutia_bias from its netlist | met |
-| output error when READY rises | at most 1 % | 9.065e-05 % | slow_hot | 0 to 9.065e-05 | soutia_core extracted, soutia_bias, soutia_pdin and soutia_seq from netlists | met |
-| output offset from VREF with no photocurrent | at least -15, at most 15 mV | 8.703 mV | slow_cold, 3sigma of 30 samples | -7.994 to 8.703 | soutia_core extracted, soutia_bias from its netlist | met |
-| active current from VDD | at most 120 uA | 84.1 uA | typ | one value | soutia_core extracted, soutia_bias, soutia_pdin and soutia_seq from netlists | met |
-| current from VDD in power-down | at most 2 uA | 0.6905 uA | fast_hot | one value | soutia_core extracted, soutia_bias, soutia_pdin and soutia_seq from netlists | met |
-| loop phase margin of the closed transimpedance loop | at least 50 deg | 62.95 deg | fast_hot | 62.95 to 70.49 | soutia_core extracted, soutia_bias from its netlist | met |
-| settled output for 4 uA after wake | at least 0.83, at most 0.87 V | 0.8473 V | typ | one value | soutia_core extracted, soutia_bias, soutia_pdin and soutia_seq from netlists | met |
-| settled output above VREF for 2 uA after wake | at least 158.9, at most 251.7 mV | 180.6 mV | fast_hot | 180.6 to 220.6 | soutia_core extracted, soutia_bias, soutia_pdin and soutia_seq from netlists | met |
-| Verilog-A model's -3 dB bandwidth against the transistors' at the same corner | at most 10 % | 1.162 % | fast_hot | 0.6537 to 1.162 | soutia_core extracted, soutia_bias from its netlist | met |
+| DC transimpedance | at least 98, at most 102 dBOhm | 99.12 dBOhm | fast_hot | 99.12 to 100.8 | soutia_afe extracted | met |
+| -3 dB bandwidth of the transimpedance | at least 1 MHz | 1.514 MHz | slow_hot | 1.514 to 2.3 | soutia_afe extracted | met |
+| input-referred noise over 1 kHz to 1 MHz | at most 1 nA | 0.7733 nA | fast_hot | 0.5635 to 0.7733 | soutia_afe extracted | met |
+| output error when READY rises | at most 1 % | 9.065e-05 % | slow_hot | 0 to 9.065e-05 | soutia_afe and soutia_pdin extracted, soutia_seq from its netlist | met |
+| output offset from VREF with no photocurrent | at least -15, at most 15 mV | 7.138 mV | slow_cold, 3sigma of 30 samples | -6.151 to 7.138 | soutia_afe extracted | met |
+| active current from VDD | at most 120 uA | 84.22 uA | typ | one value | soutia_afe and soutia_pdin extracted, soutia_seq from its netlist | met |
+| current from VDD in power-down | at most 2 uA | 0.6853 uA | fast_hot | one value | soutia_afe and soutia_pdin extracted, soutia_seq from its netlist | met |
+| loop phase margin of the closed transimpedance loop | at least 50 deg | 63.21 deg | fast_hot | 63.21 to 70.69 | soutia_afe extracted | met |
+| settled output for 4 uA after wake | at least 0.83, at most 0.87 V | 0.8473 V | typ | one value | soutia_afe and soutia_pdin extracted, soutia_seq from its netlist | met |
+| settled output above VREF for 2 uA after wake | at least 158.9, at most 251.7 mV | 180.8 mV | fast_hot | 180.8 to 220.6 | soutia_afe and soutia_pdin extracted, soutia_seq from its netlist | met |
+| Verilog-A model's -3 dB bandwidth against the transistors' at the same corner | at most 10 % | 1.2 % | fast_hot | 0.6584 to 1.2 | soutia_afe extracted | met |
 | failed checks of the sequencer's self-checking bench | at most 0 | 0 | typ | one value | RTL and routed netlist in Icarus, with the Verilog-A model in ngspice | met |
 | outputs that are unknown after reset | at most 0 | 0 | typ | one value | RTL and routed netlist in Icarus, with the Verilog-A model in ngspice | met |
 | router violations of the sequencer's stock OpenROAD flow | at most 0 | 0 | typ | one value | routed sequencer, timed in OpenROAD | met |
-| worst setup slack over the slow and fast corners with a 5% derate | at least 0 ns | 10.37 ns | typ | one value | routed sequencer, timed in OpenROAD | met |
-| worst hold slack over the slow and fast corners with a 5% derate | at least 0 ns | 0.0754 ns | typ | one value | routed sequencer, timed in OpenROAD | met |
-| largest deviation from the best straight line over 0 to 4 uA | at most 1 % | 0.002505 % | slow_hot vdd=1.08 | 0.0009255 to 0.002505 | soutia_core extracted, soutia_bias from its netlist | met (stretch) |
-| loop phase margin in every mismatch sample at 1.08 V | at least 50 deg | 62.29 deg | fast_hot vdd=1.08 sample 30 | 62.29 to 70.75 | soutia_core extracted, soutia_bias from its netlist | met (stretch) |
-| current from VREF in power-down with no photocurrent | at most 1 uA | 0.2577 uA | fast_hot | 0.004992 to 0.2577 | soutia_core extracted, soutia_bias, soutia_pdin and soutia_seq from netlists | met |
-| peak current between the macro and VREF from PD falling to the clamp opening | at most 10 uA | 4.212 uA | fast_hot | 3.245 to 4.212 | soutia_core extracted, soutia_bias, soutia_pdin and soutia_seq from netlists | met |
-| charge returned into VREF when PD rises with 4 uA flowing | at most 1 pC | 0.8569 pC | slow_hot | 0.6708 to 0.8569 | soutia_core extracted, soutia_bias, soutia_pdin and soutia_seq from netlists | met |
-| largest output error while READY is high | at most 1 % | 0.3868 % | slow_hot | 0.06961 to 0.3868 | soutia_core extracted, soutia_bias, soutia_pdin and soutia_seq from netlists | met |
-| phase margin of the clamped amplifier as a follower of VREF | at least 50 deg | 56.35 deg | slow_cold | 56.35 to 65.53 | soutia_core extracted, soutia_bias from its netlist | met |
+| worst setup slack over the slow and fast corners with a 5% derate | at least 0 ns | 10.33 ns | typ | one value | routed sequencer, timed in OpenROAD | met |
+| worst hold slack over the slow and fast corners with a 5% derate | at least 0 ns | 0.073 ns | typ | one value | routed sequencer, timed in OpenROAD | met |
+| largest deviation from the best straight line over 0 to 4 uA | at most 1 % | 0.002521 % | slow_hot vdd=1.08 | 0.0009233 to 0.002521 | soutia_afe extracted | met (stretch) |
+| loop phase margin in every mismatch sample at 1.08 V | at least 50 deg | 62.57 deg | fast_hot vdd=1.08 sample 13 | 62.57 to 70.93 | soutia_afe extracted | met (stretch) |
+| current from VREF in power-down with no photocurrent | at most 1 uA | 0.2577 uA | fast_hot | 0.005016 to 0.2577 | soutia_afe and soutia_pdin extracted, soutia_seq from its netlist | met |
+| peak current between the macro and VREF from PD falling to the clamp opening | at most 10 uA | 3.978 uA | fast_hot | 3.055 to 3.978 | soutia_afe and soutia_pdin extracted, soutia_seq from its netlist | met |
+| peak current out of IBIAS into the bench mirror over every wake of the wake bench | at most 20 uA | 12.63 uA | fast_hot | 11.16 to 12.63 | soutia_afe and soutia_pdin extracted, soutia_seq from its netlist | met |
+| charge returned into VREF when PD rises with 4 uA flowing | at most 1 pC | 0.8463 pC | slow_hot | 0.6682 to 0.8463 | soutia_afe and soutia_pdin extracted, soutia_seq from its netlist | met |
+| largest output error while READY is high | at most 1 % | 0.3471 % | slow_hot | 0.04156 to 0.3471 | soutia_afe and soutia_pdin extracted, soutia_seq from its netlist | met |
+| phase margin of the clamped amplifier as a follower of VREF | at least 50 deg | 60.35 deg | slow_cold | 60.35 to 65.24 | soutia_afe extracted | met |
 
 ## Monte Carlo at 1.08 V
 
@@ -114,13 +170,13 @@ make mc simulates the whole macro's wake with mismatch, 100 dies a corner with f
 and judges settling at READY and the step-response bandwidth die by die. The yield is the
 share of dies that meet both, and its bound is the one-sided exact binomial bound at 95%
 confidence. The offset is judged as the mean plus and minus 3 sigma of the dies. The record
-was written on 2026-12-25 by `signoff sim char/mc.toml mc --corner slow_cold,slow_hot
---samples 100 --at vdd=1.08 -j 4 --out build/mc` at commit eda4ff4.
+was written on 2026-12-26 by `signoff sim char/mc.toml mc --corner slow_cold,slow_hot
+--samples 100 --at vdd=1.08 -j 3 --out build/mc` at commit 983d1d8.
 
 | Corner | Dies | Failed | Yield | Yield at 95% confidence | Offset mean (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) |
 |---|---|---|---|---|---|---|---|
-| slow_cold | 100 | 0 | 100.00% | at least 97.05% | 0.106 | -7.38 | 7.59 |
-| slow_hot | 100 | 0 | 100.00% | at least 97.05% | -0.005 | -7.28 | 7.27 |
+| slow_cold | 100 | 0 | 100.00% | at least 97.05% | 0.709 | -8.23 | 9.64 |
+| slow_hot | 100 | 0 | 100.00% | at least 97.05% | 0.587 | -8.08 | 9.25 |
 
 ![Output offset of every die](datasheet_offset.png)
 
@@ -134,32 +190,41 @@ like stab, soutia_core with soutia_bias) with the bias on and the clamp off, in 
 of the sign-off benches, and prints nothing where its operating point is wrong or a measure
 fails. They have no row, and the sign-off run runs only the benches that a row uses, so make
 datasheet runs them at every corner of the configuration. The runs in
-build/datasheet/limits, made by `signoff sim char/datasheet.toml overload pdcap track -j 6
---out build/datasheet/limits` on the work tree at generation, ended at 2026-12-25 20:17 UTC.
-In them soutia_core runs from its extraction and soutia_bias from its netlist.
+build/datasheet/limits, made by `signoff sim char/datasheet.toml overload pdcap track -j 4
+--out build/datasheet/limits` on the work tree at generation, ended at 2026-12-26 02:57 UTC.
+In them soutia_afe runs from its extraction.
 
 - **Overload.** With 2 uA settled, the photocurrent steps to 40 uA (ten times full scale)
   for 3 us with 10 ns edges, then returns to 2 uA. VOUT saturates near VDD. The bench's
   photodiode has no junction of its own, so IIN falls below VSS until junctions of the macro
-  on IIN conduct. VOUT is back within 1% of its settled 2 uA signal above VREF at most 1080
+  on IIN conduct. VOUT is back within 1% of its settled 2 uA signal above VREF at most 1064
   ns (slow_hot) after the current returns.
 - **Photodiode capacitance.** The loop gain is taken with the Tian probe of the stab bench
   while the photodiode capacitance is swept from 1 pF in steps of 10%. The phase margin
-  stays at 45 deg or more up to 7.139 pF at the worst corner (fast_hot). The specification's
+  stays at 45 deg or more up to 7.191 pF at the worst corner (fast_hot). The specification's
   photodiode is 2 pF.
 - **ADC track time.** With 4 uA settled, the ADC's 1 pF capacitor is reset to ground and
   then connected to VOUT by a transmission gate of kit devices (NMOS 4 um, PMOS 10 um, both
-  0.13 um long) driven with 1 ns edges. The capacitor is within 1% of its final value 140.2
+  0.13 um long) driven with 1 ns edges. The capacitor is within 1% of its final value 141.2
   ns (fast_hot) after the gate closes, and the ADC must track at least that long.
 
 | Limit | typ | slow_cold | slow_hot | fast_hot | Worst |
 |---|---|---|---|---|---|
-| Recovery from 40 uA to within 1% at 2 uA (ns) | 853.3 | 1046 | 1080 | 832.6 | 1080 (slow_hot) |
-| IIN away from VREF during the overload (mV) | 859.7 | 947.1 | 887.1 | 765 | 947.1 (slow_cold) |
-| Lowest IIN during the overload (V) | -0.4097 | -0.4971 | -0.4371 | -0.315 | -0.4971 (slow_cold) |
-| Photodiode capacitance for 45 deg of phase margin (pF) | 9.744 | 12.49 | 10.12 | 7.139 | 7.139 (fast_hot) |
-| ADC track time to 1% from ground, 4 uA (ns) | 122 | 117.4 | 139 | 140.2 | 140.2 (fast_hot) |
-| VOUT dip as the ADC capacitor connects (mV) | 337.9 | 257.4 | 287.8 | 355.7 | 355.7 (fast_hot) |
+| Recovery from 40 uA to within 1% at 2 uA (ns) | 842.3 | 1019 | 1064 | 696 | 1064 (slow_hot) |
+| IIN away from VREF during the overload (mV) | 859.7 | 946.9 | 887.1 | 765 | 946.9 (slow_cold) |
+| Lowest IIN during the overload (V) | -0.4097 | -0.4969 | -0.4371 | -0.315 | -0.4969 (slow_cold) |
+| Photodiode capacitance for 45 deg of phase margin (pF) | 9.793 | 12.7 | 10.2 | 7.191 | 7.191 (fast_hot) |
+| ADC track time to 1% from ground, 4 uA (ns) | 120.5 | 113.2 | 136.6 | 141.2 | 141.2 (fast_hot) |
+| VOUT dip as the ADC capacitor connects (mV) | 350.5 | 266 | 297.8 | 367.3 | 367.3 (fast_hot) |
+
+## Simulating the macro
+
+The sequencer runs on the kit's cell transistors, whose PSP model gives ngspice no voltage
+limiting. A time step of 0.4 ns across a CLK edge can leave Newton without convergence in
+the clock gate and stop the run with 'Timestep too small'. A testbench that drives CLK from
+a plain pulse source must therefore bound the step, for example `tran 5n 8u 0 0.2n`, which
+takes about three times as long as the same run without the bound. doc/clock.md records the
+wake at every corner and four phases of CLK against PD with such a source.
 
 ## Curves
 
