@@ -11,10 +11,12 @@ soutia wake: whole macro with its sequencer, 2 uA before wake, then 4 uA
 .option noopiter
 
 * CLOCK AND POWER-DOWN
-* CLK rises at 10 ns + k 125 ns, PD falls at 0.5 us, so edge 4 is at 0.885 us and edge 16 at 2.385 us
+* CLK rises at 10 ns + (k + phase) 125 ns, PD falls at 0.5 us, so at phase 0 edge 4 is at
+* 0.885 us and edge 16 at 2.385 us. make clock sweeps the phase.
 * PD rises again at 7.6 us to enter sleep with 4 uA flowing
 * CLK is one pulse source with 1 ns edges, as an integrator drives it
-vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)
+.param phase=0
+vclk clk_s 0 pulse(0 {vdd} {10n + phase*125n} 1n 1n 61.5n 125n)
 rclk clk_s clk 1k
 vpd pd_main 0 pulse({vdd} 0 0.5u 1n 1n 7.1u 40u)
 rpd pd_s pd 1k

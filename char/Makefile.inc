@@ -32,5 +32,5 @@ CLOCK_PHASES ?= 0,0.25,0.5,0.75
 
 .PHONY: clock
 clock: rtl-netlists layout
-	$(SIGNOFF) sim char/clock.toml wake_clock --corner typ,slow_cold,slow_hot,fast_hot \
+	$(SIGNOFF) sim char/clock.toml wake --corner typ,slow_cold,slow_hot,fast_hot \
 	    --at phase=$(CLOCK_PHASES) -j $(CHAR_JOBS)

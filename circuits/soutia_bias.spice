@@ -10,8 +10,9 @@ xmb IBIAS BP VDD VDD sg13_lv_pmos w=40u l=1u ng=5
 * GATE RESISTOR
 * 100 kOhm at 260 Ohm/sq limits the current out of IBIAS at wake to VDD/Rg, 14.7 uA
 * at 1.32 V and the low rppd corner. Settled, it carries no current and IBIAS sits at BP.
-* With the pin's capacitance it closes a loop that rings more as that grows. With
-* 300 fF added on the pin, BP still settles to 1 mV in 330 ns at slow_cold.
+* With the pin's capacitance it closes a loop that rings more as that grows. In a
+* single deck of the bias and the core, not kept, BP settled to 1 mV in 330 ns at
+* slow_cold with 300 fF added on the pin, before the clamp opens at 385 ns.
 xrg gate IBIAS VSS rppd w=0.5u l=192u b=0
 
 * SWITCH TO THE DIODE

@@ -89,18 +89,22 @@ def time_corner(work, corner):
     return corner_slacks(result.stdout)
 
 
+def work_folder(option, name):
+    """The flow's folder: the one given, else NAME in signoff's run folder."""
+    if option:
+        return Path(option)
+    if "SIGNOFF_DIR" in os.environ:
+        return Path(os.environ["SIGNOFF_DIR"]) / name
+    raise FlowError("give --work or set SIGNOFF_DIR")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(
         description="Run the stock OpenROAD flow on soutia_seq and print its sign-off figures.")
     parser.add_argument("--work", help="flow folder (default: $SIGNOFF_DIR/flow)")
     args = parser.parse_args(argv[1:])
 
-    if args.work:
-        work = Path(args.work)
-    elif "SIGNOFF_DIR" in os.environ:
-        work = Path(os.environ["SIGNOFF_DIR"]) / "flow"
-    else:
-        raise FlowError("give --work or set SIGNOFF_DIR")
+    work = work_folder(args.work, "flow")
     if "PDK_ROOT" not in os.environ:
         raise FlowError("PDK_ROOT is not set")
     work = work.resolve()

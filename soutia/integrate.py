@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from soutia.flowcheck import FlowError, route_violations
+from soutia.flowcheck import FlowError, route_violations, work_folder
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 RUN_SCRIPT = REPOSITORY / "flow" / "run.sh"
@@ -137,12 +137,7 @@ def main(argv):
     parser.add_argument("--work", help="flow folder (default: $SIGNOFF_DIR/integrate)")
     args = parser.parse_args(argv[1:])
 
-    if args.work:
-        work = Path(args.work)
-    elif "SIGNOFF_DIR" in os.environ:
-        work = Path(os.environ["SIGNOFF_DIR"]) / "integrate"
-    else:
-        raise FlowError("give --work or set SIGNOFF_DIR")
+    work = work_folder(args.work, "integrate")
     for view in MACRO_VIEWS:
         if not view.exists():
             raise FlowError(f"{view.relative_to(REPOSITORY)} is missing; run make lef first")

@@ -52,7 +52,11 @@ failed now and then, and none of 0.2 ns or less did.
 `make clock CHAR_JOBS=2`, which runs `signoff sim char/clock.toml wake_clock --corner
 typ,slow_cold,slow_hot,fast_hot --at phase=0,0.25,0.5,0.75 -j 2` on benches/wake_clock.sp,
 ran on 2026-12-26 in a work tree at commit bd81c8e with this change in place and took
-48 min 50 s. Settling is the wake bench's settle_err_pct, the output error when READY rises.
+48 min 50 s. benches/wake_clock.sp was then a copy of the wake bench with the phase
+parameter and without the IBIAS measure. The wake bench now carries the phase parameter
+itself (0 in the sign-off run), and make clock runs it as `signoff sim char/clock.toml wake`
+with the same corners and phases; the 16 runs were not repeated with it.
+Settling is the wake bench's settle_err_pct, the output error when READY rises.
 The clamp and READY times are from PD falling.
 
 | Corner | Phase | Outcome | Settling (%) | Clamp opens (ns) | READY (ns) |
