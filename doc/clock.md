@@ -55,7 +55,9 @@ ran on 2026-12-26 in a work tree at commit bd81c8e with this change in place and
 48 min 50 s. benches/wake_clock.sp was then a copy of the wake bench with the phase
 parameter and without the IBIAS measure. The wake bench now carries the phase parameter
 itself (0 in the sign-off run), and make clock runs it as `signoff sim char/clock.toml wake`
-with the same corners and phases; the 16 runs were not repeated with it.
+with the same corners and phases. Of the 16 runs only typ at phase 0.25 was repeated with
+it (`signoff sim char/clock.toml wake --corner typ --at phase=0.25` at 5d421ee), and it gave
+the same clamp and READY times as the table (416.9 ns and 1917.0 ns) and 0% settling.
 Settling is the wake bench's settle_err_pct, the output error when READY rises.
 The clamp and READY times are from PD falling.
 
