@@ -10,14 +10,23 @@ soutia macro wake: settling at READY with 2 uA before wake, for the extracted ma
 .option noopiter
 
 * CLOCK AND POWER-DOWN
-* CLK rises at 10 ns + k 125 ns and PD falls at 0.5 us, so READY rises near 2.39 us.
-* The run stops at 4 us: the flat extraction carries every wire of the sequencer,
-* and the wake bench's PD pulses and sleep entry are judged in signoff/soutia.toml.
-* CLK is split into two half-edge sources, the remedy for 'Timestep too small' that
-* the benches used before the plain source with its 0.2 ns step bound. It keeps the
-* flat run at a third of the bound's run time.
-vclk clk_s clk_mid pulse(0 {vdd/2} 10.5n 0.5n 0.5n 62n 125n)
-vclk_mid clk_mid 0 pulse(0 {vdd/2} 10n 0.5n 0.5n 62n 125n)
+* CLK rises at 10 ns + (k + phase) 125 ns and PD falls at 0.5 us, so at phase 0 READY
+* rises near 2.39 us. The run stops at 4 us: the flat extraction carries every wire of
+* the sequencer, and the wake bench's PD pulses and sleep entry are judged in
+* signoff/soutia.toml.
+.param plain=0 edge=1n phase=0
+.if (plain == 1)
+* One pulse source, as an integrator's testbench drives CLK. No transient step may
+* exceed a fifth of the edge, or a step across the clock gate's threshold can leave
+* Newton without convergence.
+vclk clk_s 0 pulse(0 {vdd} {10n + phase*125n} {edge} {edge} {62.5n - edge} 125n)
+.else
+* Two half-edge sources in series put a time point in the middle of every edge, which
+* runs in a third of the time of the plain source with its step bound.
+vclk clk_s clk_mid pulse(0 {vdd/2} {10n + edge/2 + phase*125n} {edge/2} {edge/2} {62.5n - edge/2} 125n)
+vclk_mid clk_mid 0 pulse(0 {vdd/2} {10n + phase*125n} {edge/2} {edge/2} {62.5n - edge/2} 125n)
+.endif
+.csparam max_step = {plain ? edge/5 : 5n}
 rclk clk_s clk 1k
 vpd pd_s 0 pulse({vdd} 0 0.5u 1n 1n 7.1u 40u)
 rpd pd_s pd 1k
@@ -31,7 +40,7 @@ cready ready 0 5f
 xdut vdd 0 iin vref vout ibias pd clk ready soutia
 
 .control
-tran 5n 4u
+tran 5n 4u 0 $&max_step
 let vhalf = v(vdd)[0] / 2
 
 * EVENTS

@@ -28,9 +28,12 @@ glitch: rtl-netlists layout
 	    --at pulse_height=$(GLITCH_HEIGHTS) --at pulse_width=$(GLITCH_WIDTHS) -j $(CHAR_JOBS)
 
 # WAKE WITH A PLAIN CLOCK SOURCE
-CLOCK_PHASES ?= 0,0.25,0.5,0.75
+# The whole macro's flat extraction, CLK from one pulse source and the step bound of a
+# fifth of the edge.
+CLOCK_EDGES  ?= 1n,0.5n
+CLOCK_PHASES ?= 0,0.5
 
 .PHONY: clock
-clock: rtl-netlists layout
-	$(SIGNOFF) sim char/clock.toml wake --corner typ,slow_cold,slow_hot,fast_hot \
-	    --at phase=$(CLOCK_PHASES) -j $(CHAR_JOBS)
+clock: rtl-netlists lef
+	$(SIGNOFF) sim char/clock.toml macro_wake --corner typ,slow_cold,slow_hot,fast_hot \
+	    --at plain=1 --at edge=$(CLOCK_EDGES) --at phase=$(CLOCK_PHASES) -j $(CHAR_JOBS)
