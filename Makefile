@@ -28,12 +28,28 @@ test:
 
 # EVERYTHING FROM SOURCE, THEN SIGN-OFF
 # The configurations run side by side, each into its own log, which is printed
-# whole once every run has ended.
+# whole with its run time once every run has ended. soutia and soutia_macro hold
+# the long transient benches, so they take most of the cores, and the drawn cells'
+# own configurations, a few short runs each, take one.
+CHECK_JOBS_soutia       ?= 4
+CHECK_JOBS_soutia_macro ?= 3
+check_jobs = $(or $(CHECK_JOBS_$(1)),1)
+CHECK_NAMES := $(basename $(notdir $(CONFIGS)))
+CHECK_RUNS  := $(foreach name,$(CHECK_NAMES),$(name):$(call check_jobs,$(name)))
+
 check: rtl layout lef test
-	@mkdir -p build; pids=""; for config in $(CONFIGS); do \
-	    $(SIGNOFF) run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	@mkdir -p build; pids=""; for run in $(CHECK_RUNS); do \
+	    name=$${run%%:*}; jobs=$${run##*:}; config=signoff/$$name.toml; \
+	    ( start=$$(date +%s); status=0; \
+	      $(SIGNOFF) run $$config -j $$jobs > build/signoff-$$name.log 2>&1 || status=$$?; \
+	      echo "$$name $$jobs $$(( $$(date +%s) - start )) $$status" > build/signoff-$$name.time; \
+	      exit $$status ) & pids="$$pids $$!"; \
 	done; \
 	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
 	for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; cat build/signoff-$$(basename $$config .toml).log; \
-	done; exit $$failed
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; cat build/signoff-$$name.log; \
+	done; \
+	echo "Sign-off run times (configuration, cores, seconds, exit status):"; \
+	cat $(foreach name,$(CHECK_NAMES),build/signoff-$(name).time); \
+	exit $$failed
