@@ -2,4 +2,4 @@
 # Metal4 tracks repeat every 0.42 um and the Metal3 and Metal5 tracks every 0.48 um,
 # and the rows every 3.78 um, so the origin lies on a multiple of 3.36 um in x and
 # of 30.24 um in y.
-place_macro -macro_name tia -location {26.88 30.24} -orientation R0
+place_macro -macro_name tia -location {40.32 30.24} -orientation R0
