@@ -33,6 +33,7 @@ LAYOUT = "build/layout/soutia_core.gds"
 LAYOUT_PICTURE = "doc/soutia_core_layout.png"
 MACRO_LAYOUT = "build/layout/soutia.gds"
 MACRO_LEF = "build/lef/soutia.lef"
+MACRO_STUB = "layout/soutia.v"
 MACRO_PICTURE = "doc/soutia_layout.png"
 OUTPUT = "doc/datasheet.md"
 COMMAND = "make datasheet"
@@ -60,12 +61,12 @@ class DatasheetError(Exception):
 PORTS = [
     ("VDD", "supply", "1.08 V to 1.32 V, analog and sequencer"),
     ("VSS", "ground", "0 V"),
-    ("IIN", "input", "photodiode cathode, anode on VSS. Photocurrent drawn out of IIN raises VOUT, "
+    ("IIN", "inout, analog", "photodiode cathode, anode on VSS. Photocurrent drawn out of IIN raises VOUT, "
                      "and the loop holds IIN at VREF"),
-    ("VREF", "input", "0.45 V reference from the chip, the amplifier's non-inverting input and the clamp level. "
+    ("VREF", "inout, analog", "0.45 V reference from the chip, the amplifier's non-inverting input and the clamp level. "
                       "It carries the photocurrent in sleep"),
-    ("VOUT", "output", "VREF plus 100 kOhm times the photocurrent, into the ADC's 1 pF sampling capacitor"),
-    ("IBIAS", "input", "10 uA drawn out of the pin by the chip's bias source. No current flows in power-down"),
+    ("VOUT", "inout, analog", "VREF plus 100 kOhm times the photocurrent, into the ADC's 1 pF sampling capacitor"),
+    ("IBIAS", "inout, analog", "10 uA drawn out of the pin by the chip's bias source. No current flows in power-down"),
     ("PD", "input", "power-down, high for sleep, asynchronous to CLK. PD must be high while VDD comes up"),
     ("CLK", "input", "8 MHz wake clock. It may keep running in sleep"),
     ("READY", "output", "rises once VOUT has settled after wake, low in sleep"),
@@ -965,6 +966,7 @@ def macro_lines(data):
         "|---|---|---|",
         f"| GDS | {MACRO_LAYOUT} | make layout |",
         f"| LEF abstract | {MACRO_LEF} | make lef (Magic) |",
+        f"| Verilog stub | {MACRO_STUB} | hand-written |",
         "| C-only extracted netlist | build/extracted/soutia.spice | make pex |",
         "| schematic | circuits/soutia.spice and the routed sequencer's build/rtl/soutia_seq.spice | make rtl-netlists |",
         "| Verilog-A model of the analog part | model/soutia.va, fitted at each corner | make model |",
@@ -973,11 +975,22 @@ def macro_lines(data):
         "",
         bullet("PD must be high while VDD comes up, so that the sequencer starts from its reset state."),
         bullet("A testbench of the chip that drives CLK from a plain pulse source must bound the "
-               "simulator's step to 0.2 ns (see Simulating the macro)."),
+               "simulator's step to a fifth of the CLK edge (see Simulating the macro)."),
         bullet("VDD and VSS are TopMetal1 straps across the macro's height, for the vias of the chip's "
                "TopMetal2 grid."),
-        bullet("The LEF blocks " + ", ".join(abstract.blocked) + " over the whole macro outside the pins, "
-               "so the chip routes over it only on TopMetal2."),
+        bullet("The LEF blocks " + ", ".join(abstract.blocked) + " over the whole outline, with an opening "
+               "around each signal pin on the pin's own layer as wide as that layer's spacing, so the chip "
+               "routes over the macro only on TopMetal2. VDD and VSS are one TopMetal1 pin each over the "
+               "strap's whole length."),
+        bullet("IIN, VREF, VOUT and IBIAS are inout in the LEF and in the stub, because they carry current "
+               "both ways and no logic drives them. The chip's top must bring them out as inout ports too. "
+               "In the integrator's run (flow/integrate/) a top whose VOUT port was an output got a logic "
+               "buffer between the macro's VOUT and the port from the stock flow's port buffering, whatever "
+               "the stub declared."),
+        bullet("The stock OpenROAD flow as installed here stops in the repair after global routing with "
+               "RSZ-0074 on every net that an inout macro pin drives, because it counts the pin as the "
+               "net's driver and as a load. The integrator's run therefore sets SKIP_INCREMENTAL_REPAIR = 1. "
+               "Port buffering and the repair after placement still run."),
         bullet("IBIAS sits at BP once awake, so the chip's sink must stay in saturation at the voltages "
                "below. At wake the pin's current rises to at most the peak below, limited by MB's 100 kOhm "
                "gate resistor. Capacitance on the pin slows BP's settling and should stay below about "
