@@ -17,8 +17,8 @@ soutia macro wake: settling at READY with 2 uA before wake, for the extracted ma
 .param plain=0 edge=1n phase=0
 .if (plain == 1)
 * One pulse source, as an integrator's testbench drives CLK. No transient step may
-* exceed a fifth of the edge, or a step across the clock gate's threshold can leave
-* Newton without convergence.
+* exceed a tenth of the edge, or a step across the clock gate's threshold can leave
+* Newton without convergence. A fifth of a 1 ns edge stopped a run at slow_cold.
 vclk clk_s 0 pulse(0 {vdd} {10n + phase*125n} {edge} {edge} {62.5n - edge} 125n)
 .else
 * Two half-edge sources in series put a time point in the middle of every edge, which
@@ -26,7 +26,7 @@ vclk clk_s 0 pulse(0 {vdd} {10n + phase*125n} {edge} {edge} {62.5n - edge} 125n)
 vclk clk_s clk_mid pulse(0 {vdd/2} {10n + edge/2 + phase*125n} {edge/2} {edge/2} {62.5n - edge/2} 125n)
 vclk_mid clk_mid 0 pulse(0 {vdd/2} {10n + phase*125n} {edge/2} {edge/2} {62.5n - edge/2} 125n)
 .endif
-.csparam max_step = {plain ? edge/5 : 5n}
+.csparam max_step = {plain ? edge/10 : 5n}
 rclk clk_s clk 1k
 vpd pd_s 0 pulse({vdd} 0 0.5u 1n 1n 7.1u 40u)
 rpd pd_s pd 1k

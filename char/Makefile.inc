@@ -29,7 +29,7 @@ glitch: rtl-netlists layout
 
 # WAKE WITH A PLAIN CLOCK SOURCE
 # The whole macro's flat extraction, CLK from one pulse source and the step bound of a
-# fifth of the edge.
+# tenth of the edge.
 CLOCK_EDGES  ?= 1n,0.5n
 CLOCK_PHASES ?= 0,0.5
 
