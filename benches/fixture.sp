@@ -14,7 +14,8 @@ xmr2 ibias_sink nref 0 0 sg13_lv_nmos w=8u l=8u ng=1
 vibias ibias ibias_sink dc 0                  ; current out of IBIAS
 
 * PHOTODIODE CAPACITANCE
-cpd iin 0 2p
+.param cpd=2p
+cpd iin 0 {cpd}
 
 * ADC SAMPLING LOAD
 rsw vout vadc 500

@@ -16,7 +16,10 @@ xmr_p OUT sleepb VREF VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * OUT TO IIN
 * closes the amplifier as a follower of VREF while clamped
-xmf_n OUT clamp_en IIN VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* The gate's resistance with the photodiode sets a pole near the follower's
+* crossover. 16 um holds the follower above 55 deg up to 5 pF at every corner
+* (4 um gave 50 deg at 4 pF at slow_cold). The PMOS conducts little at 0.45 V.
+xmf_n OUT clamp_en IIN VSS sg13_lv_nmos w=16u l=0.13u ng=8
 xmf_p OUT clamp_enb IIN VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 .ends soutia_clamp

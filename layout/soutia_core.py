@@ -24,7 +24,7 @@ SIZES = {
     "xms_p": (1.0, 0.13, 1),
     "xmr_n": (4.0, 0.13, 2),
     "xmr_p": (4.0, 0.13, 2),
-    "xmf_n": (4.0, 0.13, 2),
+    "xmf_n": (16.0, 0.13, 8),
     "xmf_p": (4.0, 0.13, 2),
     "xcc": (30.5, 30.5),            # cap_cmim w and l
     "xcf": (26.6, 26.6),
@@ -60,8 +60,10 @@ def draw():
     d = Drawing("soutia_core")
 
     # ROW SIZES
-    for name in ("xm1a", "xm1b", "xm2a", "xm2b", "xm3", "xm4", "xmr_n", "xmr_p", "xmf_n", "xmf_p"):
+    for name in ("xm1a", "xm1b", "xm2a", "xm2b", "xm3", "xm4", "xmr_n", "xmr_p", "xmf_p"):
         fingers(name, 2)
+    if fingers("xmf_n") % 2:
+        raise SystemExit("xmf_n needs an even finger count, so that OUT is on its outer stripes")
     for name in ("xm8", "xmi_n", "xmi_p", "xms_n", "xms_p"):
         fingers(name, 1)
     pair_w, pair_l = finger("xm1a", "xm1b", "xm2a", "xm2b")
@@ -226,7 +228,7 @@ def draw():
     x = clamp_x
     for name, gate in (("xmr_n", "sleep"), ("xmf_n", "clamp_en")):
         w, l = finger(name)
-        switches[name] = Row(d, "nmos", w, l, [gate, gate], x, y_r1)
+        switches[name] = Row(d, "nmos", w, l, [gate] * fingers(name), x, y_r1)
         x = switches[name].right + 0.8
     pin_x = (x + 0.3, x + 2.3)
     p_column = x + 3.6
@@ -238,9 +240,9 @@ def draw():
     bars = {}
     for name, row in switches.items():
         far = "VREF" if name.startswith("xmr") else "IIN"
-        for k, net in enumerate(["OUT", far, "OUT"]):
-            row.tap(k, tracks[net])
-        bars[row.gates[0]] = row.bar([0, 1], +1)
+        for k in range(row.ng + 1):
+            row.tap(k, tracks[far if k % 2 else "OUT"])
+        bars[row.gates[0]] = row.bar(range(row.ng), +1)
         d.via(*bars[row.gates[0]], "Metal1", "Metal3")
 
     # CLAMP INVERTERS

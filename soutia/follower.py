@@ -1,3 +1,4 @@
+import os
 import re
 import sys
 
@@ -13,6 +14,8 @@ MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 AMPLIFIER = "soutia_amp"
 AMPLIFIER_INN = 4                   # token of IIN on an instance line of soutia_amp
 FIGURES = ["loop_dc_db", "crossover_mhz", "pm_deg"]
+PARAMETERS = ["cpd"]                # deck parameters that a row may set with at = {...}
+SPICE_NUMBER = re.compile(r"^[0-9.]+(e[+-]?[0-9]+)?(f|p|n|u|m|k|meg|g|t)?$", re.IGNORECASE)
 
 
 def joined_lines(text):
@@ -67,6 +70,27 @@ def probed_core(text, cell=CORE):
     ]), moved
 
 
+def with_parameters(deck, environment):
+    """The deck with a .param line for each of PARAMETERS that signoff sets as SIGNOFF_<NAME>.
+
+    The lines go last, because the fixture's own defaults follow signoff's header.
+    """
+    lines = []
+    for name in PARAMETERS:
+        value = environment.get(f"SIGNOFF_{name.upper()}")
+        if value is None:
+            continue
+        if not SPICE_NUMBER.match(value.strip()):
+            raise ngspice.SimulationError(f"SIGNOFF_{name.upper()} is not a number: {value!r}")
+        lines.append(f".param {name}={value.strip()}")
+    if not lines:
+        return deck
+    body = deck.rstrip().splitlines()
+    if not body or body[-1].strip().lower() != ".end":
+        raise ngspice.SimulationError("the follower deck does not close with .end")
+    return "\n".join(body[:-1] + lines + [".end", ""])
+
+
 def run_bench():
     header, netlist, folder, _ = signoff_environment()
     folder.mkdir(parents=True, exist_ok=True)
@@ -74,7 +98,8 @@ def run_bench():
     core, moved = probed_core(text, AFE)
     cells = folder / "follower_cells.spice"
     cells.write_text(text + "\n" + core)
-    log = ngspice.run(deck_text(DECK, header, cells), "follower", folder)
+    deck = with_parameters(deck_text(DECK, header, cells), os.environ)
+    log = ngspice.run(deck, "follower", folder)
     check_log(log, "follower")
     figures = ngspice.read_prints(log, FIGURES)
     return [(name, figures[name]) for name in FIGURES] + [("probed_gates", moved)]
