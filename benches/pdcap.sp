@@ -1,4 +1,4 @@
-soutia pdcap: largest photodiode capacitance that keeps 45 degrees of loop phase margin
+soutia pdcap: main loop's phase margin against the photodiode capacitance
 .include circuits/soutia_afe.spice
 .include circuits/soutia_bias.spice
 
@@ -20,15 +20,10 @@ xdut vdd 0 iin vref vout fb ibias bias_en clamp_en soutia_afe
 
 .control
 * PHOTODIODE CAPACITANCES
-* 1 pF to 45 pF in steps of 10%; the margin falls as the capacitance grows
+* 1 pF to 45 pF in steps of 10%
 let steps = 41
 let cpd_list = 1p * 1.1^vector(steps)
-let pm_list = vector(steps)
-let target_deg = 45
 let k = 0
-let measured = 1
-let crossings = 0
-let last_above = -1
 
 op
 
@@ -42,9 +37,10 @@ print v(vout) i_out_stage
 if clamp_off and bias_on and stage_ok
 
   * PHASE MARGIN AT EACH CAPACITANCE
-  * the sweep's vectors live in the constants plot, since each AC run opens a plot of its own
+  * The sweep's vectors live in the constants plot, since each AC run opens a
+  * plot of its own. Each step echoes "sweep_point CPD PM" for soutia/pdcap.py.
   while const.k lt steps
-    let cpd_now = cpd_list[const.k]
+    let cpd_now = const.cpd_list[const.k]
     alter cpd = $&cpd_now
     alter vprobe ac = 1
     alter iprobe ac = 0
@@ -65,36 +61,14 @@ if clamp_off and bias_on and stage_ok
     let phase_fc = 1e9
     meas ac fc when loop_db=0 fall=1
     meas ac phase_fc find loop_deg at=fc
+    let cpd_now = const.cpd_list[const.k]
     if (fc lt 0) or (phase_fc gt 1e8)
-      let const.measured = 0
-    end
-    let const.pm_list[const.k] = 180 + phase_fc
-    let const.k = const.k + 1
-  end
-
-  * LARGEST CAPACITANCE AT 45 DEGREES
-  * interpolated between the last step above the target and the first below it;
-  * the sweep must start above the target, end below it and cross it once
-  let above = pm_list ge target_deg
-  let const.k = 0
-  while const.k lt steps - 1
-    if above[const.k] ne above[const.k + 1]
-      let const.crossings = const.crossings + 1
-      let const.last_above = const.k
+      echo sweep_point $&cpd_now unmeasured
+    else
+      let pm_now = 180 + phase_fc
+      echo sweep_point $&cpd_now $&pm_now
     end
     let const.k = const.k + 1
-  end
-  print cpd_list pm_list
-  if measured and (crossings eq 1) and above[0]
-    let pm_a = pm_list[last_above]
-    let pm_b = pm_list[last_above + 1]
-    let c_a = cpd_list[last_above]
-    let c_b = cpd_list[last_above + 1]
-    let cpd_max_pf = (c_a + (c_b - c_a) * (pm_a - target_deg) / (pm_a - pm_b)) * 1e12
-    let pm_first_deg = pm_list[0]
-    print cpd_max_pf pm_first_deg
-  else
-    echo no single crossing of 45 deg: measured $&measured crossings $&crossings
   end
 else
   echo operating point wrong: clamp_off $&clamp_off bias_on $&bias_on stage_ok $&stage_ok
