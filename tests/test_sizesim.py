@@ -97,11 +97,16 @@ def test_missing_bench_file_fails(tmp_path, monkeypatch):
 # BENCH CONDITIONS
 
 def element_values(path):
+    text = path.read_text()
+    parameters = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE))
     values = {}
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         tokens = line.split()
         if len(tokens) >= 4 and tokens[0][0].lower() in "virc":
-            values[tokens[0].lower()] = tokens[3]
+            value = tokens[3]
+            if value.startswith("{") and value.endswith("}"):
+                value = parameters.get(value[1:-1], value)
+            values[tokens[0].lower()] = value
     return values
 
 
