@@ -109,6 +109,7 @@ class SpecRow:
     about: str
     unit: str
     stretch: bool
+    at: tuple = ()
 
     @property
     def bench(self):
@@ -143,7 +144,8 @@ def read_config(path, root=REPOSITORY):
             if "name" not in row or "figure" not in row:
                 raise DatasheetError(f"{path}: a [[spec]] row without name or figure")
             rows[row["name"]] = SpecRow(row["name"], row["figure"], row.get("about", row["name"]),
-                                        row.get("unit", ""), bool(row.get("stretch", False)))
+                                        row.get("unit", ""), bool(row.get("stretch", False)),
+                                        tuple(sorted(row.get("at", {}).items())))
         for corner in source.get("corner", []):
             corners[corner["name"]] = corner
         cells.update(source.get("library", {}).get("cells", []))
@@ -348,9 +350,9 @@ def netlist_sentence(cells):
     return " and ".join(parts)
 
 
-def bench_figures(run, bench, corners, names):
-    """Figures of one bench by corner, from its run logs."""
-    return {folder.name: read_log_figures(folder / "run.log", names)
+def bench_figures(run, bench, corners, names, log="run.log"):
+    """Figures of one bench by corner, from its run logs (command.log for a command bench)."""
+    return {folder.name: read_log_figures(folder / log, names)
             for folder in run_folders(run, bench, corners)}
 
 
@@ -679,6 +681,7 @@ class Data:
     ibias: dict
     macro_cells: dict
     generated_by: str
+    cpd_max_pf: float
 
 
 def modified(path):
@@ -728,7 +731,8 @@ def gather(run, config_path, record_path, plots_path, limits_run, limits_command
     }
     limits = {
         "overload": bench_figures(limits_run, "overload", corners, ["recovery_ns", "iin_excursion_mv", "iin_lowest_v"]),
-        "pdcap": bench_figures(limits_run, "pdcap", corners, ["cpd_max_pf"]),
+        "pdcap": bench_figures(limits_run, "pdcap", corners, [name for bench, name in LIMIT_FIGURES
+                                                              if bench == "pdcap"], log="command.log"),
         "track": bench_figures(limits_run, "track", corners, ["track_ns", "vout_dip_mv"]),
     }
     limit_cells = {}
@@ -759,7 +763,7 @@ def gather(run, config_path, record_path, plots_path, limits_run, limits_command
         limits_time=modified(limits_run / "spec" / "values.csv"), limits_netlists=netlist_sentence(limit_cells),
         layout_um=layout_size_um(Path(root) / LAYOUT),
         abstract=read_lef(Path(root) / MACRO_LEF), macro_um=layout_size_um(Path(root) / MACRO_LAYOUT), ibias=ibias,
-        macro_cells=macro_cells, generated_by=generated_by)
+        macro_cells=macro_cells, generated_by=generated_by, cpd_max_pf=photodiode_max_pf(config))
 
 
 def check_ports(path=REPOSITORY / MACRO):
@@ -1040,12 +1044,37 @@ def monte_carlo_lines(data):
     return lines
 
 
+# rows that hold both loops at the datasheet's largest photodiode
+CPD_ROWS = ("stability_cpd_max", "follower_stability_cpd_max")
+
+
+def photodiode_max_pf(config):
+    """The photodiode capacitance, in pF, at which both loops' rows are run; the two must agree."""
+    values = set()
+    for name in CPD_ROWS:
+        if name not in config.rows:
+            raise DatasheetError(f"{config.name}: no row {name}")
+        at = dict(config.rows[name].at)
+        if "cpd" not in at:
+            raise DatasheetError(f"{config.name}: row {name} sets no photodiode capacitance")
+        values.add(str(at["cpd"]))
+    if len(values) != 1:
+        raise DatasheetError(f"{config.name}: rows {' and '.join(CPD_ROWS)} use {sorted(values)}")
+    text = values.pop()
+    if not text.endswith("p"):
+        raise DatasheetError(f"{config.name}: photodiode capacitance {text!r} is not in pF")
+    return number(text[:-1], f"{config.name}: photodiode capacitance")
+
+
 # figure: (title, unit, highest is worst)
 LIMIT_FIGURES = {
     ("overload", "recovery_ns"): ("Recovery from 40 uA to within 1% at 2 uA", "ns", True),
     ("overload", "iin_excursion_mv"): ("IIN away from VREF during the overload", "mV", True),
     ("overload", "iin_lowest_v"): ("Lowest IIN during the overload", "V", False),
-    ("pdcap", "cpd_max_pf"): ("Photodiode capacitance for 45 deg of phase margin", "pF", False),
+    ("pdcap", "main_cpd50_pf"): ("Photodiode capacitance for 50 deg, main loop", "pF", False),
+    ("pdcap", "follower_cpd50_pf"): ("Photodiode capacitance for 50 deg, clamped follower", "pF", False),
+    ("pdcap", "cpd_limit_pf"): ("Photodiode capacitance for 50 deg, lower of the two loops", "pF", False),
+    ("pdcap", "main_cpd45_pf"): ("Photodiode capacitance for 45 deg, main loop", "pF", False),
     ("track", "track_ns"): ("ADC track time to 1% from ground, 4 uA", "ns", True),
     ("track", "vout_dip_mv"): ("VOUT dip as the ADC capacitor connects", "mV", True),
 }
@@ -1057,7 +1086,7 @@ def limit_lines(data):
     for (bench, name), (_, _, highest) in LIMIT_FIGURES.items():
         worst_of[bench, name] = worst({corner: data.limits[bench][corner][name] for corner in corners}, highest)
     recovery_corner, recovery = worst_of["overload", "recovery_ns"]
-    cpd_corner, cpd = worst_of["pdcap", "cpd_max_pf"]
+    cpd_corner, cpd = worst_of["pdcap", "cpd_limit_pf"]
     track_corner, track = worst_of["track", "track_ns"]
     lines = [
         "",
@@ -1079,10 +1108,13 @@ def limit_lines(data):
             "VOUT is back within 1% of its settled 2 uA signal above VREF at most "
             f"{figure_text(recovery)} ns ({recovery_corner}) after the current returns."),
         bullet(
-            "**Photodiode capacitance.** The loop gain is taken with the Tian probe of the stab bench while "
-            "the photodiode capacitance is swept from 1 pF in steps of 10%. The phase margin stays at 45 deg "
-            f"or more up to {figure_text(cpd)} pF at the worst corner ({cpd_corner}). The specification's "
-            "photodiode is 2 pF."),
+            "**Photodiode capacitance.** The photodiode capacitance is swept from 1 pF in steps of 10%, and "
+            "the loop gain is taken at each step twice: for the main loop with the Tian probe of the stab "
+            "bench, and for the clamped follower of the four clamped cycles with the probe of the follower "
+            "bench. Both loops keep 50 deg or more up to the lower of their two limits, "
+            f"{figure_text(cpd)} pF at the worst corner ({cpd_corner}). The specification's photodiode is "
+            f"2 pF, and the rows stability_cpd_max and follower_stability_cpd_max hold both loops at "
+            f"{data.cpd_max_pf:g} pF at every corner of the sign-off run."),
         bullet(
             "**ADC track time.** With 4 uA settled, the ADC's 1 pF capacitor is reset to ground and then "
             "connected to VOUT by a transmission gate of kit devices (NMOS 4 um, PMOS 10 um, both 0.13 um "

@@ -354,3 +354,19 @@ def test_pin_off_the_edge_fails(tmp_path):
     abstract = datasheet.read_lef(copy_case(tmp_path, "soutia.lef", LEF.replace("97.000 20.330 100.000", "96.000 20.330 99.000")))
     with pytest.raises(DatasheetError):
         datasheet.pin_place(abstract.pins["IIN"], abstract)
+
+
+def photodiode_config(*values):
+    rows = {name: datasheet.SpecRow(name, "stab.pm_deg", name, "deg", False, (("cpd", value),))
+            for name, value in zip(datasheet.CPD_ROWS, values)}
+    return datasheet.Config("soutia", rows, {"typ": {}}, set())
+
+
+def test_photodiode_limit_known_answer():
+    assert datasheet.photodiode_max_pf(photodiode_config("4.5p", "4.5p")) == 4.5
+
+
+@pytest.mark.parametrize("values", [("4.5p", "5p"), ("4.5p",), ("4.5n", "4.5n"), ("4.5xp", "4.5xp")])
+def test_photodiode_rows_that_disagree_or_are_missing_fail(values):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.photodiode_max_pf(photodiode_config(*values))
