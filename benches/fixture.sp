@@ -13,6 +13,12 @@ xmr1 nref nref 0 0 sg13_lv_nmos w=8u l=8u ng=1
 xmr2 ibias_sink nref 0 0 sg13_lv_nmos w=8u l=8u ng=1
 vibias ibias ibias_sink dc 0                  ; current out of IBIAS
 
+* BIAS LINE
+* chip-side capacitance of the line to the sink, on the pin's side of vibias, so that
+* i(vibias) stays the sink's own current
+.param cibias=2p
+cibias ibias 0 {cibias}
+
 * PHOTODIODE CAPACITANCE
 cpd iin 0 2p
 

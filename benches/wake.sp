@@ -35,6 +35,13 @@ ipd iin 0 pwl(0 2u 4u 2u 4.01u 4u)
 * READY LOAD
 cready ready 0 5f
 
+* SUPPLY CURRENT, FILTERED
+* VDD's current through 10 ns of low-pass, 1 V for 1 mA, so that the sequencer's
+* spikes at the CLK edges do not stand in for the analog current at wake
+fidd 0 idd_filtered vdd 1
+ridd idd_filtered 0 1k
+cidd idd_filtered 0 10p
+
 xdut vdd 0 iin vref vout ibias pd clk ready soutia
 
 .control
@@ -72,6 +79,23 @@ meas tran ibias_low min i(vibias) from=t_pd_fall to=7.5u
 let ibias_peak_ua = max(abs(ibias_high), abs(ibias_low)) * 1e6
 meas tran vibias_v find v(ibias) at=3.99u
 print ibias_peak_ua vibias_v
+
+* IBIAS AT THE CLAMP'S RELEASE
+* against the pin settled at 3.99 us, 3.5 us after PD falls
+meas tran vibias_open find v(ibias) at=t_clamp_open
+let ibias_err_mv = abs(vibias_open - vibias_v) * 1000
+
+* SUPPLY AT WAKE
+meas tran idd_wake min v(idd_filtered) from=t_pd_fall to=t_ready
+let idd_wake_peak_ua = -idd_wake * 1e3
+print ibias_err_mv idd_wake_peak_ua
+
+* OUTPUT AFTER READY
+* largest error over the microsecond after READY rises, against the output at 3.99 us
+let t_window_end = t_ready + 1u
+let ready_window_error = abs(v(vout) - vout_2ua) / (vout_2ua - vref_2ua) * 100
+meas tran ready_window_pct max ready_window_error from=t_ready to=t_window_end
+print ready_window_pct
 
 * 4 UA
 meas tran out_4ua_v find v(vout) at=7.59u

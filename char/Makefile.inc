@@ -34,3 +34,11 @@ CLOCK_PHASES ?= 0,0.25,0.5,0.75
 clock: rtl-netlists layout
 	$(SIGNOFF) sim char/clock.toml wake --corner typ,slow_cold,slow_hot,fast_hot \
 	    --at phase=$(CLOCK_PHASES) -j $(CHAR_JOBS)
+
+# CAPACITANCE ON THE BIAS LINE
+IBIAS_LINE ?= 0,0.3p,1p,2p,5p,10p
+
+.PHONY: ibias
+ibias: rtl-netlists layout
+	$(SIGNOFF) sim char/ibias.toml wake --corner slow_cold,slow_hot,fast_hot \
+	    --at cibias=$(IBIAS_LINE) -j $(CHAR_JOBS)

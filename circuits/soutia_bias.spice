@@ -3,17 +3,17 @@
 
 * REFERENCE DIODE
 * 5 units of 8u/1u, 2 uA a unit, shared by M5 and M7
-* The drain stays on IBIAS and the diode closes through Rg, so that at wake the
-* pin sees only what Rg passes from BP, never BP's charge at once.
+* The drain stays on IBIAS. At wake the diode first closes through Rg, so that the pin
+* sees only what Rg passes from BP, and then through the bypass once IBIAS has come
+* up near its working level.
 xmb IBIAS BP VDD VDD sg13_lv_pmos w=40u l=1u ng=5
 
 * GATE RESISTOR
-* 100 kOhm at 260 Ohm/sq limits the current out of IBIAS at wake to VDD/Rg, 14.7 uA
-* at 1.32 V and the low rppd corner. Settled, it carries no current and IBIAS sits at BP.
-* With the pin's capacitance it closes a loop that rings more as that grows. In a
-* single deck of the bias and the core, not kept, BP settled to 1 mV in 330 ns at
-* slow_cold with 300 fF added on the pin, before the clamp opens at 385 ns.
-xrg gate IBIAS VSS rppd w=0.5u l=192u b=0
+* 65 kOhm at 260 Ohm/sq limits the current into IBIAS at wake to VDD/Rg, 22.6 uA at
+* 1.32 V and the low rppd corner, of which the chip's sink sees at most about 17 uA with
+* no line capacitance. It is lower than the 100 kOhm that this alone would allow, because
+* Rg also sets how fast BP comes down while the line charges.
+xrg gate IBIAS VSS rppd w=0.5u l=124.8u b=0
 
 * SWITCH TO THE DIODE
 * Placed on BP's side of Rg, so that the node left floating in sleep follows IBIAS
@@ -29,5 +29,29 @@ xmu BP bias_en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * complement of bias_en for the switch and the amplifier's pull-down
 xmi_n sleep bias_en VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmi_p sleep bias_en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* LEVEL DETECTOR
+* far is high while IBIAS is low, and falls once the chip's line has been charged to
+* within about 0.3 V of its working level (0.32 V at slow_cold to 0.65 V at fast_hot).
+* xmd sees VDD less IBIAS as MB does, so the threshold follows MB's VSG over the corners.
+xmd far IBIAS VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1           ; L of MB, 1/80 of its W
+xmd_p far bias_en VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1    ; far high in sleep
+xmd_n far bias_en VSS VSS sg13_lv_nmos w=0.15u l=5u ng=1      ; 1.6 to 2.5 uA against xmd
+* bias_en's edge, through the gates of xmd_n and xmd_p, lifted far above VDD, and xmd's
+* gate passed the step on to the pin. About 50 fF on far keeps it down. Without it, and
+* with 100 kOhm for Rg, the chip's sink saw 17 uA at fast_hot with no line capacitance,
+* against 11.6 uA with it.
+xmd_c VSS far VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+xmj_n near far VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmj_p near far VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* BYPASS
+* Closes the diode across Rg once far has fallen. With 0.3 kOhm (fast_hot) to 7 kOhm
+* (slow_cold) in place of Rg, the loop of MB's gm with BP's 4.5 pF and the line's
+* capacitance no longer rings, and the pin settles with the line's capacitance on MB's
+* diode. At slow_cold BP sits near 0.6 V, where both halves have little drive, so both
+* are wide.
+xmk_p BP far IBIAS VDD sg13_lv_pmos w=8u l=0.13u ng=4
+xmk_n BP near IBIAS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 .ends soutia_bias
