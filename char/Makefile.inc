@@ -37,3 +37,11 @@ CLOCK_PHASES ?= 0,0.5
 clock: rtl-netlists lef
 	$(SIGNOFF) sim char/clock.toml macro_wake --corner typ,slow_cold,slow_hot,fast_hot \
 	    --at plain=1 --at edge=$(CLOCK_EDGES) --at phase=$(CLOCK_PHASES) -j $(CHAR_JOBS)
+
+# CAPACITANCE ON THE BIAS LINE
+IBIAS_LINE ?= 0,0.3p,1p,2p,5p,10p
+
+.PHONY: ibias
+ibias: rtl-netlists layout
+	$(SIGNOFF) sim char/ibias.toml wake --corner slow_cold,slow_hot,fast_hot \
+	    --at cibias=$(IBIAS_LINE) -j $(CHAR_JOBS)
