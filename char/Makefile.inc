@@ -35,7 +35,7 @@ CLOCK_PHASES ?= 0,0.5
 
 .PHONY: clock
 clock: rtl-netlists lef
-	$(SIGNOFF) sim char/clock.toml macro_wake --corner typ,slow_cold,slow_hot,fast_hot \
+	$(SIGNOFF) sim char/clock.toml macro_clock --corner typ,slow_cold,slow_hot,fast_hot \
 	    --at plain=1 --at edge=$(CLOCK_EDGES) --at phase=$(CLOCK_PHASES) -j $(CHAR_JOBS)
 
 # CAPACITANCE ON THE BIAS LINE
