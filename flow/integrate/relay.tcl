@@ -3,19 +3,27 @@
 # after its register (west[0]$_DFF_PN0_, say). West and east share rows at the
 # macro's middle and near its top edge, south and north share columns at its
 # middle and near its east edge, with relay_out as the north stage.
-set places {
-    west[0]      19.20  98.28
-    west[1]      19.20  56.70
-    east[0]      215.52 98.28
-    east[1]      215.52 56.70
-    south[0]     190.08 22.68
-    south[1]     120.00 22.68
-    relay_out[0] 190.08 109.62
-    relay_out[1] 120.00 109.62
-}
-
 set block [ord::get_db_block]
 set micron [$block getDbUnitsPerMicron]
+
+# The east stages stand 5 um beyond the macro's right edge, on the 0.48 um site grid,
+# so that they follow the macro's width.
+set macro [$block findInst tia]
+if {$macro eq "NULL"} {
+    error "relay.tcl: no macro tia"
+}
+set right [expr {[[$macro getBBox] xMax] / double($micron)}]
+set east [expr {ceil(($right + 5.0) / 0.48) * 0.48}]
+
+set places [list \
+    west[0]      19.20  98.28 \
+    west[1]      19.20  56.70 \
+    east[0]      $east  98.28 \
+    east[1]      $east  56.70 \
+    south[0]     190.08 22.68 \
+    south[1]     120.00 22.68 \
+    relay_out[0] 190.08 109.62 \
+    relay_out[1] 120.00 109.62]
 
 set flops {}
 foreach inst [$block getInsts] {
