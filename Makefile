@@ -31,8 +31,8 @@ test:
 # whole with its run time once every run has ended. soutia and soutia_macro hold
 # the long transient benches, so they take most of the cores, and the drawn cells'
 # own configurations, a few short runs each, take one.
-CHECK_JOBS_soutia       ?= 4
-CHECK_JOBS_soutia_macro ?= 3
+CHECK_JOBS_soutia       ?= 6
+CHECK_JOBS_soutia_macro ?= 2
 check_jobs = $(or $(CHECK_JOBS_$(1)),1)
 CHECK_NAMES := $(basename $(notdir $(CONFIGS)))
 CHECK_RUNS  := $(foreach name,$(CHECK_NAMES),$(name):$(call check_jobs,$(name)))
