@@ -20,6 +20,12 @@ RUN = "build/signoff/soutia"
 CONFIG = "signoff/soutia.toml"
 MONTE_CARLO_RECORD = "doc/montecarlo.md"
 MONTE_CARLO_VDD = 1.08
+IBIAS_RECORD = "doc/ibias.md"
+IBIAS_SWEEP = "Sweep of the line's capacitance"
+IBIAS_HEADER = ["Corner", "Line (pF)", "IBIAS error at release (mV)", "Output error after READY (%)",
+                "Peak into the sink (uA)", "VDD at wake, low-passed (uA)"]
+IBIAS_LIMITS = (3.0, 1.0, 20.0)        # the rows wake_ibias_settled, settling_after_ready, wake_ibias_current
+FIXTURE_LINE_PF = 2.0
 PLOTS = "build/datasheet/plots.json"
 LIMITS_RUN = "build/datasheet/limits"
 LIMIT_BENCHES = ("overload", "pdcap", "track")
@@ -449,6 +455,55 @@ class MonteCarlo:
     corners: dict = field(default_factory=dict)
 
 
+@dataclass
+class BiasLine:
+    commit: str
+    limit_pf: float
+    corners: list
+    sink_peak_ua: float
+    vdd_peak_ua: float
+    vdd_corner: str
+
+
+def read_ibias_record(path):
+    """make ibias's record: the largest line capacitance up to which every run met the three IBIAS rows.
+
+    The limit is the largest swept capacitance at which, at every corner, that capacitance and every
+    smaller one met the rows. A run that failed is a row of the table like any other.
+    """
+    text = read_text(path, "bias line record")
+    rows = markdown_sections(text).get(IBIAS_SWEEP, [])
+    if len(rows) < 2 or rows[0] != IBIAS_HEADER:
+        raise DatasheetError(f"{path}: no sweep table under {IBIAS_SWEEP!r}")
+    commit = re.search(r"\bon commit ([0-9a-f]{7,40})\b", text)
+    if commit is None:
+        raise DatasheetError(f"{path}: the sweep names no commit")
+    runs = {}
+    for cells in rows[1:]:
+        if len(cells) != len(IBIAS_HEADER):
+            raise DatasheetError(f"{path}: garbled sweep line {cells}")
+        corner = cells[0]
+        figures = [number(cell, f"{path}: {corner}") for cell in cells[1:]]
+        runs.setdefault(corner, {})[figures[0]] = figures[1:]
+    lines = sorted({line for by_line in runs.values() for line in by_line})
+    if any(sorted(by_line) != lines for by_line in runs.values()):
+        raise DatasheetError(f"{path}: the corners were not swept over the same capacitances")
+    if FIXTURE_LINE_PF not in lines:
+        raise DatasheetError(f"{path}: the sweep leaves out the fixture's {FIXTURE_LINE_PF:g} pF")
+    limit = None
+    for line in lines:
+        if not all(all(value <= bound for value, bound in zip(by_line[line][:3], IBIAS_LIMITS))
+                   for by_line in runs.values()):
+            break
+        limit = line
+    if limit is None:
+        raise DatasheetError(f"{path}: no capacitance met the rows at every corner")
+    vdd_corner = max(runs, key=lambda corner: runs[corner][FIXTURE_LINE_PF][3])
+    return BiasLine(commit[1], limit, list(runs),
+                    max(by_line[line][2] for by_line in runs.values() for line in lines),
+                    runs[vdd_corner][FIXTURE_LINE_PF][3], vdd_corner)
+
+
 def percent(text, where):
     match = re.fullmatch(r"(?:at (?:most|least) )?(\S+)%", text)
     if match is None:
@@ -682,6 +737,7 @@ class Data:
     macro_cells: dict
     generated_by: str
     cpd_max_pf: float
+    bias_line: BiasLine
 
 
 def modified(path):
@@ -728,6 +784,7 @@ def gather(run, config_path, record_path, plots_path, limits_run, limits_command
     ibias = {
         "peak_ua": figure_by_corner(config, values, run, "wake.ibias_peak_ua", corners),
         "pin_v": figure_by_corner(config, values, run, "wake.vibias_v", corners),
+        "release_mv": figure_by_corner(config, values, run, "wake.ibias_err_mv", corners),
     }
     limits = {
         "overload": bench_figures(limits_run, "overload", corners, ["recovery_ns", "iin_excursion_mv", "iin_lowest_v"]),
@@ -763,7 +820,8 @@ def gather(run, config_path, record_path, plots_path, limits_run, limits_command
         limits_time=modified(limits_run / "spec" / "values.csv"), limits_netlists=netlist_sentence(limit_cells),
         layout_um=layout_size_um(Path(root) / LAYOUT),
         abstract=read_lef(Path(root) / MACRO_LEF), macro_um=layout_size_um(Path(root) / MACRO_LAYOUT), ibias=ibias,
-        macro_cells=macro_cells, generated_by=generated_by, cpd_max_pf=photodiode_max_pf(config))
+        macro_cells=macro_cells, generated_by=generated_by, cpd_max_pf=photodiode_max_pf(config),
+        bias_line=read_ibias_record(Path(root) / IBIAS_RECORD))
 
 
 def check_ports(path=REPOSITORY / MACRO):
@@ -935,6 +993,7 @@ def render(data):
 
 def macro_lines(data):
     abstract = data.abstract
+    bias = data.bias_line
     width, height = data.macro_um
     if not (math.isclose(width, abstract.width, abs_tol=1e-3) and math.isclose(height, abstract.height, abs_tol=1e-3)):
         raise DatasheetError(f"{MACRO_LEF} gives {abstract.width:g} um by {abstract.height:g} um, "
@@ -979,7 +1038,7 @@ def macro_lines(data):
         "",
         bullet("PD must be high while VDD comes up, so that the sequencer starts from its reset state."),
         bullet("A testbench of the chip that drives CLK from a plain pulse source must bound the "
-               "simulator's step to a fifth of the CLK edge (see Simulating the macro)."),
+               "simulator's step to a tenth of the CLK edge (see Simulating the macro)."),
         bullet("VDD and VSS are TopMetal1 straps across the macro's height, for the vias of the chip's "
                "TopMetal2 grid."),
         bullet("The LEF blocks " + ", ".join(abstract.blocked) + " over the whole outline, with an opening "
@@ -996,17 +1055,24 @@ def macro_lines(data):
                "net's driver and as a load. The integrator's run therefore sets SKIP_INCREMENTAL_REPAIR = 1. "
                "Port buffering and the repair after placement still run."),
         bullet("IBIAS sits at BP once awake, so the chip's sink must stay in saturation at the voltages "
-               "below. At wake the pin's current rises to at most the peak below, limited by MB's 100 kOhm "
-               "gate resistor. Capacitance on the pin slows BP's settling and should stay below about "
-               "300 fF, with which BP settled within 1 mV before the clamp opened at slow_cold in a "
-               "single deck of the bias and the core."),
+               "below. The sink pulls the pin to 0 V in sleep, and at every wake the macro charges the line "
+               "back to MB's working level through MB, first through the 65 kOhm gate resistor and then "
+               "through a bypass across it that a replica of MB closes near that level. The sign-off benches "
+               f"give the line {FIXTURE_LINE_PF:g} pF. make ibias swept it at "
+               f"{joined(bias.corners)} (doc/ibias.md, commit {bias.commit}), and IBIAS stayed within 3 mV "
+               "of its settled voltage when the clamp opened, the output within 1% over the microsecond "
+               f"after READY and the sink's current within 20 uA up to {bias.limit_pf:g} pF, the largest "
+               f"capacitance swept. The sink saw at most {figure_text(bias.sink_peak_ua)} uA. Charging "
+               f"{FIXTURE_LINE_PF:g} pF draws up to {figure_text(bias.vdd_peak_ua)} uA from VDD at wake "
+               f"({bias.vdd_corner}, low-passed over 10 ns)."),
         "",
-        "| Corner | IBIAS when awake (V) | Peak current out of IBIAS at wake (uA) |",
-        "|---|---|---|",
+        "| Corner | IBIAS when awake (V) | Peak current out of IBIAS at wake (uA) | IBIAS error when the clamp opens (mV) |",
+        "|---|---|---|---|",
     ]
     for corner in data.corners:
         lines.append(f"| {corner} | {figure_text(data.ibias['pin_v'][corner])} | "
-                     f"{figure_text(data.ibias['peak_ua'][corner])} |")
+                     f"{figure_text(data.ibias['peak_ua'][corner])} | "
+                     f"{figure_text(data.ibias['release_mv'][corner])} |")
     return lines
 
 
@@ -1139,11 +1205,17 @@ def simulation_lines():
         "",
         paragraph(
             "The sequencer runs on the kit's cell transistors, whose PSP model gives ngspice no voltage "
-            "limiting. A time step of 0.4 ns across a CLK edge can leave Newton without convergence in the "
-            "clock gate and stop the run with 'Timestep too small'. A testbench that drives CLK from a plain "
-            "pulse source must therefore bound the step, for example `tran 5n 8u 0 0.2n`, which takes about "
-            "three times as long as the same run without the bound. doc/clock.md records the wake at every "
-            "corner and four phases of CLK against PD with such a source."),
+            "limiting. A long time step across a CLK edge can leave Newton without convergence in the clock "
+            "gate and stop the run with 'Timestep too small'. A testbench that drives CLK from a plain pulse "
+            "source must therefore bound the step to a tenth of the CLK edge, for example `tran 5n 4u 0 0.1n` "
+            "for 1 ns edges. On the flat extraction a fifth of a 1 ns edge stopped one run at slow_cold, and "
+            "a tenth let every run through. The bound makes a run several times longer. doc/clock.md "
+            "records the wake of the flat extraction at every corner, two phases of CLK against PD and "
+            "edges of 1 ns and 0.5 ns."),
+        "",
+        paragraph(
+            "The bias needs no nodeset. MB's diode closes through the bypass once awake, so the operating "
+            "point finds IBIAS on its own."),
     ]
 
 

@@ -370,3 +370,53 @@ def test_photodiode_limit_known_answer():
 def test_photodiode_rows_that_disagree_or_are_missing_fail(values):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.photodiode_max_pf(photodiode_config(*values))
+
+
+# BIAS LINE RECORD
+
+IBIAS_TABLE = """\
+# Capacitance on the bias line
+
+`make ibias` ran on commit abc1234 on 2026-12-26.
+
+## Sweep of the line's capacitance
+
+| Corner | Line (pF) | IBIAS error at release (mV) | Output error after READY (%) | Peak into the sink (uA) | VDD at wake, low-passed (uA) |
+|---|---|---|---|---|---|
+| slow_cold | 0 | 0.5 | 0.01 | 12 | 100 |
+| slow_cold | 2 | 0.1 | 0.01 | 11 | 250 |
+| slow_cold | 10 | {cold_10} | 0.01 | 10 | 500 |
+| fast_hot | 0 | 0.6 | 0.01 | 15 | 120 |
+| fast_hot | 2 | 0.1 | {hot_2} | 12 | 430 |
+| fast_hot | 10 | 1.5 | 0.01 | 11 | 1100 |
+"""
+
+
+def test_bias_line_record_known_answer(tmp_path):
+    path = copy_case(tmp_path, "ibias.md", IBIAS_TABLE.format(cold_10="0.7", hot_2="0.01"))
+    record = datasheet.read_ibias_record(path)
+    assert record.commit == "abc1234"
+    assert record.limit_pf == 10
+    assert record.sink_peak_ua == 15
+    assert (record.vdd_peak_ua, record.vdd_corner) == (430, "fast_hot")
+
+
+@pytest.mark.parametrize("cold_10, hot_2, limit", [("3.5", "0.01", 2), ("0.7", "1.2", 0)])
+def test_bias_line_limit_stops_at_the_first_miss(tmp_path, cold_10, hot_2, limit):
+    path = copy_case(tmp_path, "ibias.md", IBIAS_TABLE.format(cold_10=cold_10, hot_2=hot_2))
+    assert datasheet.read_ibias_record(path).limit_pf == limit
+
+
+@pytest.mark.parametrize("old, new", [
+    ("| fast_hot | 2 | 0.1 |", "| fast_hot | 2 | n/a |"),
+    ("| fast_hot | 10 | 1.5 | 0.01 | 11 | 1100 |", "| fast_hot | 5 | 1.5 | 0.01 | 11 | 1100 |"),
+    ("on commit abc1234", "on a commit"),
+    ("## Sweep of the line's capacitance", "## Sweep"),
+    ("| slow_cold | 2 | 0.1 | 0.01 | 11 | 250 |\n", ""),
+])
+def test_garbled_bias_line_record_fails(tmp_path, old, new):
+    text = IBIAS_TABLE.format(cold_10="0.7", hot_2="0.01")
+    assert old in text
+    path = copy_case(tmp_path, "ibias.md", text.replace(old, new))
+    with pytest.raises(DatasheetError):
+        datasheet.read_ibias_record(path)
