@@ -33,8 +33,9 @@ The existing row wake_ibias_current still holds the peak current into the chip's
 
 `make ibias CHAR_JOBS=2` ran `signoff sim char/ibias.toml wake --corner
 slow_cold,slow_hot,fast_hot --at cibias=0,0.3p,1p,2p,5p,10p -j 2` on commit dd87474 on
-2026-12-26. The 18 runs, two at a time, took 53 min 18 s. Each ran the whole wake bench on the
-extracted soutia_afe and soutia_pdin with the sequencer's routed netlist. The last
+2026-12-26 and took 53 min 18 s, nearly all of it in the 18 runs, two at a time. Each ran
+the whole wake bench on the extracted soutia_afe and soutia_pdin with the sequencer's
+routed netlist. The last
 column is VDD's current through 10 ns of low-pass, which leaves out the sequencer's
 spikes at the CLK edges. It has no row.
 
