@@ -5,10 +5,11 @@ The findings come from reading the specification and the plan before any design 
 and working concrete cases through them (DR), from a second reading of the plan
 (R2-1 and R2-2), from the first cut and its waveforms (R3-1 to R3-7), from
 reading the plan for the drawn core (R4-1 to R4-7), from reading the drawn core, the
-model and the sequencer as they landed (R5-1 to R5-8), and from reading the plan for
-the hard macro and the second range with the offset trim (R6-1 to R6-9). R6-1 to R6-7
-and R6-9 belong to the second range and the trim, which are not built yet, so their
-tests come with those parts. The table keeps each finding
+model and the sequencer as they landed (R5-1 to R5-8), from reading the plan for
+the hard macro and the second range with the offset trim (R6-1 to R6-9), and from
+using the landed hard macro as a chip team would, in its own flow and testbench
+(R7-1 to R7-10). R6-1 to R6-7 and R6-9 belong to the second range and the trim, which
+are not built yet, so their tests come with those parts. The table keeps each finding
 with its failing case, its severity, what changed and the test or run that covers
 it. Where a case was simulated here, the run is named.
 
@@ -362,3 +363,90 @@ it. Where a case was simulated here, the run is named.
      - Belongs to the trim. No change to the row. A unit that tracks gm1 is the
        designer's option.
      - trimmed_offset_temp, with the trim.
+   * - R7-1
+     - Magic's ``lef write -hide`` blocked only the bounding box of each layer's
+       shapes. Metal5 was open in a 10 um band across the macro above the IBIAS wire,
+       Metal4 over the analog pin wires, and each supply strap left 1.46 um pieces at
+       its vias that were neither pin nor obstruction.
+     - serious
+     - layout/soutia_lef.tcl flattens a copy in memory, replaces the strap vias by
+       plain TopMetal1 so that each strap is one pin, and adds a dot of every metal
+       at two corners, so that the blockage is the whole outline on Metal1 to
+       TopMetal1 less each pin and its spacing. The integrator's top gains a relay of
+       flops fixed on every side of the macro, whose nets must go around it.
+     - integrate_wires_over_macro in signoff/soutia_macro.toml (0). The same top with
+       the old LEF routed 33 wires over the macro with no router violation.
+   * - R7-2
+     - The clamped follower fell to 50.2 deg at 4 pF and 48.3 deg at 4.5 pF
+       (slow_cold), from the pole of the OUT-to-IIN gate with the photodiode.
+     - serious
+     - The gate's NMOS goes from 4 um to 16 um. The follower then keeps 57.0 deg at
+       4.5 pF at slow_cold, and the main loop sets the photodiode limit (50 deg at
+       5.24 pF, fast_hot).
+     - stability_cpd_max and follower_stability_cpd_max at 4.5 pF, every corner. The
+       planted narrow_follower_gate (the 4 um gate) fails the second. The pdcap bench
+       of make datasheet sweeps both loops.
+   * - R7-3
+     - With the chip's line capacitance on IBIAS the bias loop through the gate
+       resistor took 839 ns (1 pF) to 1604 ns (3 pF) to settle at slow_cold, past
+       the clamp's release.
+     - serious
+     - A replica of MB closes a bypass across the gate resistor (now 65 kOhm) once the
+       line is near its working level. The fixture gives the line 2 pF. IBIAS at the
+       release moved from 52 to 101 mV off to at most 0.034 mV at 2 pF.
+     - wake_ibias_settled and settling_after_ready at every corner, wake_ibias_current
+       as before. make ibias swept 0 to 10 pF at three corners (doc/ibias.md), and
+       both rows held up to 10 pF.
+   * - R7-4
+     - The 0.2 ns step bound had been run only on the hierarchical netlist with 1 ns
+       edges, and a bound in ns does not scale with the edge.
+     - serious
+     - The rule is a step of at most a tenth of the CLK edge. A fifth stopped a run of
+       the flat extraction (slow_cold, 1 ns, phase 0.5) at a CLK edge. A Schmitt stage
+       at CLK, tried on the hierarchical netlist without the bound, stopped a run
+       where the unchanged macro went through, so it was not taken.
+     - make clock on the flat extraction, recorded in doc/clock.md.
+   * - R7-5
+     - A stub with VOUT as an output let the stock flow's port buffering put a logic
+       buffer on VOUT, and the integrator's run hid it with DONT_BUFFER_PORTS and
+       set_dont_touch.
+     - serious
+     - layout/soutia.v is delivered with IIN, VREF, VOUT and IBIAS inout, the LEF
+       gives them direction INOUT, and the integrator's top brings them out as inout
+       ports without either setting. A top port declared output still got the buffer
+       with the inout stub. The flow's repair after global routing stops with
+       RSZ-0074 on nets that an inout macro pin drives, so the integrator's run skips
+       it, and the datasheet says so.
+     - integrate_analog_cells in signoff/soutia_macro.toml (0). The old stub with an
+       output port and no DONT_BUFFER_PORTS gave 1.
+   * - R7-6
+     - doc/corners.md and the glitch record came from before the gate resistor and
+       the drawn PD input.
+     - minor
+     - make corners and make glitch ran again on the macro as it now stands.
+     - doc/corners.md and doc/glitch.md.
+   * - R7-7
+     - tests/test_follower.py tested only the netlist edit.
+     - minor
+     - The test runs the follower deck at typ on the schematic with the second stage
+       at half its current, which must lower the margin by 8 deg or more (68.1 to
+       55.7 deg), and with a larger photodiode.
+     - tests/test_follower.py.
+   * - R7-8
+     - Integrators were not told about the ``.nodeset v(ibias)`` that the benches
+       needed.
+     - minor
+     - The bypass gives IBIAS a path to BP at the operating point, so the benches no
+       longer carry the nodeset, and the datasheet says that none is needed.
+     - The ac, follower and model benches without the nodeset, in every sign-off run.
+   * - R7-9
+     - The mirror bench checks the drawn bias against a schematic copy of M7.
+     - minor
+     - None needed while soutia_afe's rows pass on its extraction.
+     - soutia_afe's rows.
+   * - R7-10
+     - CI took 1355 s, with six configurations each using every core.
+     - minor
+     - make check gives soutia six cores, soutia_macro two and the drawn cells one each,
+       and prints each configuration's run time.
+     - .ci/run's printed times.

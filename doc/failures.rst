@@ -352,7 +352,10 @@ warned of a singular matrix, and the model bench's runner counts that warning as
 failure, so the model bench at typ failed on cb7b529.
 
 Fix: `.nodeset v(ibias)={vdd-0.4}` in the ac, follower and model decks, which start
-the pin near its operating point.
+the pin near its operating point. Since the bypass across the gate resistor (below, "Bias line
+settling after the clamp opened"), the resistor no longer floats at the operating point.
+The nodeset was taken out of the ac, follower and model decks, and these benches ran at
+all four corners with no singular-matrix warning on a copy of 32cf882.
 
 Mirror dummies and Cf's plate on the high-impedance nodes
 ---------------------------------------------------------
@@ -433,3 +436,101 @@ second-order model. Where nothing peaked it printed 65.53 deg by construction, a
 slow_cold it read 56.35 deg where the loop gain gives 60.3 deg. Fix: a Tian probe at
 the input pair's IIN gates, cut off to a port of their own in a copy of the extracted
 netlist, so that the row judges the loop gain itself.
+
+Step bound of a fifth of the edge on the flat extraction
+--------------------------------------------------------
+
+make clock first ran the flat extraction of the macro with the plain CLK source and a
+step bound of a fifth of the edge (0.2 ns on 1 ns edges, 0.1 ns on 0.5 ns edges), on
+commit d1ea7c8. slow_cold with 1 ns edges at phase 0.5 stopped with "Timestep too small"
+at 948.03 ns, in the middle of a rising CLK edge (trouble with node clk). No recorded run
+of the hierarchical netlist had failed with 0.2 ns steps. Copies of that run's deck cut at 1.2 us went
+through the same edge with 0.15 ns and with 0.1 ns. A Schmitt stage at CLK (a second
+soutia_pdin in front of the sequencer) was tried on the hierarchical wake deck at
+fast_hot, phase 0.5, without any step bound. It stopped with "Timestep too small" at
+5.64 us, while the same deck without the stage ran to its end, so the stage was not
+taken. Fix: the bound is a tenth of the edge (doc/clock.md).
+
+Plain-clock runs stopped by the bench's time limit
+--------------------------------------------------
+
+The runs with 0.5 ns edges and a 0.05 ns bound take more than 30 minutes each on the
+flat extraction, the time that signoff gives a bench run by default, and the first runs
+at typ and slow_cold were stopped without a figure. Fix: char/clock.toml runs the same
+deck as its own bench, macro_clock, with 150 minutes a run.
+
+LEF blockage and supply pins
+----------------------------
+
+Painting Magic's obstruction layers over the outline before `lef write -hide` left the
+LEF unchanged, and renaming the flattened children failed on the read-only cells, so the
+strap pieces at the vias stayed out of the pins. Fix: layout/soutia_lef.tcl flattens
+every child in place in memory, replaces each strap's TopVia1 by TopMetal1 over the
+strap's labelled span, and paints a 0.01 um dot of every metal at two corners of the
+outline, so that `-hide` blocks the whole outline. The GDS is not changed. Magic's
+`setlabel layer` returned a shorter list than `setlabel text`, so each strap label is
+checked to sit on TopMetal1 instead.
+
+Buffer on VOUT with the inout stub
+----------------------------------
+
+With the stub's VOUT inout but the integrator's top port VOUT an output, the stock
+flow's port buffering still put an sg13g2_buf_1 between the macro's VOUT and the port.
+With the top's analog ports inout, no buffer was put in, even with the old stub. Fix:
+the integrator's top brings IIN, VREF, VOUT and IBIAS out as inout, as a chip's top must,
+and the datasheet says so.
+
+Repair after global routing on inout pins
+-----------------------------------------
+
+Once the analog pins were inout, the stock flow stopped after global routing with
+RSZ-0074 ("found route to 2 pins, expected 1") on the net of each, because an inout
+macro pin is counted both as the net's driver and as a load. Fix: the integrator's run
+sets SKIP_INCREMENTAL_REPAIR = 1. Port buffering and the repair after placement still
+run on every net, so integrate_analog_cells still sees a buffer on an analog net.
+
+Relay flops inside the wider macro
+----------------------------------
+
+After the OUT-to-IIN gate widened, the macro grew by 3.06 um, and the integrator's run
+in .ci/run on a clean clone of 5817d9b stopped with DPL-0033, because the east relay
+stages were fixed at x 215.52 um, under the macro's halo. Fix: flow/integrate/relay.tcl
+places the east stages 5 um beyond the macro's right edge, read from the placed macro.
+
+Bias line settling after the clamp opened
+-----------------------------------------
+
+With 2 pF on the bias line, IBIAS was still 52 to 101 mV from its settled voltage when
+the clamp opened (wake bench on 4d2ee1d's bias with the new fixture), because the line's
+capacitance sat on MB's diode behind the 100 kOhm gate resistor. A smaller resistor alone
+(30 or 10 kOhm) let 26 to 101 uA into the chip's sink with no line capacitance, and a
+0.5 pF capacitor from BP to the pin left 46 to 160 mV at the release. Fix: a replica of MB
+(xmd) detects the line within about 0.3 V of its working level and closes a bypass across
+the gate resistor, now 65 kOhm. On the way there:
+
+- With nothing holding the detector's output in sleep, the sleep operating point settled
+  with the bypass on and the pin at 1.17 V, fed from BP's pull-up. xmd_p now holds it
+  high in sleep.
+- The detector's pull-down, switched by bias_en, kicked its output to 1.75 to 2.1 V, and
+  xmd's gate carried the step to the pin (24.6 to 53 uA into the sink at fast_hot, no line
+  capacitance). The pull-down became a 0.15 um by 5 um device, with about 50 fF on the
+  output.
+- A first detector, a NAND with its NMOS gate on IBIAS, tripped at 0.35 V at fast_hot,
+  where the pin settles at 1.0 V, and the bypass then joined points 0.65 V apart
+  (24.4 uA into the sink).
+- The 50 fF device was drawn with its drain and gate swapped, and the bias's LVS caught it.
+- The 0.15 um wide NMOS of the PCell widens at its ends, which left its stripe off the
+  contact (M1.b, M1.d) and its gate head too close to the active area (Gat.d).
+  layout/soutia_bias.py draws it from the PCell's real geometry.
+
+These came from short decks of the bias and core that are not kept, apart from the
+LVS and DRC runs. The wake bench's rows wake_ibias_settled and settling_after_ready now
+hold the fix, and make ibias records the line from 0 to 10 pF (doc/ibias.md).
+
+Photodiode value as a deck parameter
+------------------------------------
+
+Once the photodiode became `.param cpd`, the photodiode sweep could not echo its value
+with `$&const.cpd_now`, because `$&` takes no plot prefix, and tests/test_sizesim.py
+failed on `{cpd}`, which is no SPICE number. The sweep copies the value into the current
+plot first, and the test reads the parameter.

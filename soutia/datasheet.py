@@ -1214,8 +1214,9 @@ def simulation_lines():
             "edges of 1 ns and 0.5 ns."),
         "",
         paragraph(
-            "The bias needs no nodeset. MB's diode closes through the bypass once awake, so the operating "
-            "point finds IBIAS on its own."),
+            "The bias needs no nodeset on IBIAS. The bypass across MB's gate resistor conducts at the "
+            "operating point, so the resistor no longer floats there, and the ac, follower and model "
+            "benches find their operating point without one at every corner."),
     ]
 
 
