@@ -136,3 +136,49 @@ restart the wake.
   and during a restart's short sleep it falls to 6 uA (typ) and 9 uA (slow_cold). The
   highest samples, at the cells' switching edges, reach 1.4 mA (typ) and 0.8 mA
   (slow_cold); their width was not measured.
+
+## The bias line and the wider follower gate
+
+The wake decks that `make corners` left in build/signoff/soutia-corners/spec/wake/typ and
+.../slow_cold on a clean clone of fb69efb (soutia_afe and soutia_pdin extracted, 2 pF on
+the bias line, the bias with its detector and bypass, the 16 um OUT-to-IIN gate) were run
+again with ngspice, unchanged except for `wrdata` of the signals above and of the bias's
+detector nodes (far, near) and MB's gate node. The scratch copies and their waveforms are
+not part of the project. Means of the supply current are taken over time.
+
+| Signal | typ | slow_cold |
+|---|---|---|
+| VDD current asleep before the wake, CLK running, mean over 0.3 to 0.5 us | 0.13 uA | 0.091 uA |
+| VDD current awake after READY, mean | 85.3 uA | 80.7 uA |
+| VDD current at wake, through the bench's 10 ns low-pass, peak | 332 uA | 244 uA |
+| IBIAS asleep, pin voltage | 0 V | 0 V |
+| The detector closes the bypass (far falls) | 80 ns after PD falls, IBIAS at 0.64 V | 127 ns, IBIAS at 0.46 V |
+| Current into the chip's sink at wake, largest | 10.7 uA | 10.4 uA |
+| BP after the bypass closes, lowest | 0.693 V at 84 ns, 103 mV below its final value | 0.540 V at 136 ns, 68 mV below |
+| IBIAS after the bypass closes, highest | no overshoot | 0.641 V at 149 ns, 33 mV above |
+| IBIAS and BP within 1 mV of their final values | 161 ns after PD falls | 209 ns after PD falls |
+| IBIAS when the clamp opens (386 ns), against its final value | 0.7953 V, the same to 0.1 mV | 0.6078 V, the same to 0.1 mV |
+| VREF current while clamped, largest | 3.7 uA | 3.1 uA |
+| VOUT while clamped, peak and when | 0.763 V, 49 ns after PD falls | 0.787 V, 81 ns after PD falls |
+| VOUT and IIN when the clamp opens | 0.444 V and 0.446 V | 0.447 V and 0.447 V |
+| IIN after the clamp opens, lowest | 0.429 V | 0.430 V |
+| VREF current at sleep entry, peak | 104 uA | 57 uA |
+| VOUT and IIN 0.4 us after sleep entry, 4 uA flowing | 0.447 V and 0.447 V | 0.438 V and 0.435 V |
+| BP, n1, n2, tail awake | 0.795, 0.338, 0.327, 0.832 V | 0.608, 0.404, 0.397, 0.901 V |
+
+- **The line is charged before the clamp opens.** MB charges the 2 pF line through the
+  gate resistor until the detector closes the bypass, 80 to 127 ns after PD falls. BP then
+  dips 68 to 103 mV below its final value for a few tens of ns, which lifts M7's current
+  for that time, and both BP and IBIAS are within 1 mV about 180 ns before the clamp
+  opens. The chip's sink never carries more than its steady current.
+- **VDD takes the line's charge.** Charging 2 pF to 0.6 to 0.8 V at every wake draws
+  244 to 332 uA from VDD for a few tens of ns through the 10 ns low-pass (429 uA at
+  fast_hot in doc/ibias.md), against the 236 to 366 uA that a deck of the old bias with the
+  same line gave (doc/ibias.md). The supply must take it.
+- **The follower rises a little more while clamped.** VOUT peaks 40 mV higher at typ than
+  with the old bias (0.763 V against 0.721 V), from BP's dip, and is back at VREF long
+  before the clamp opens. With the 16 um gate, VOUT and IIN are within 1 mV of each other
+  when the clamp opens at slow_cold, where 2 uA across the 4 um gate left 6 mV.
+- **Sleep.** Asleep, the detector's output is held at VDD, its inverter's output at VSS
+  and MB's gate node at VSS, so the bypass is off and draws nothing. The VDD current
+  asleep is as before the change.
