@@ -173,8 +173,8 @@ not part of the project. Means of the supply current are taken over time.
   opens. The chip's sink never carries more than its steady current.
 - **VDD takes the line's charge.** Charging 2 pF to 0.6 to 0.8 V at every wake draws
   244 to 332 uA from VDD for a few tens of ns through the 10 ns low-pass (429 uA at
-  fast_hot in doc/ibias.md), against the 236 to 366 uA that a deck of the old bias with the
-  same line gave (doc/ibias.md). The supply must take it.
+  fast_hot in doc/ibias.md). No kept run gives the same figure for the old bias. The
+  supply must take it.
 - **The follower rises a little more while clamped.** VOUT peaks 40 mV higher at typ than
   with the old bias (0.763 V against 0.721 V), from BP's dip, and is back at VREF long
   before the clamp opens. With the 16 um gate, VOUT and IIN are within 1 mV of each other
