@@ -13,7 +13,7 @@ kit's devices with klayout.db (layout/), and soutia_afe joins the core and the b
 MB in line with the core's output row. The sequencer goes through the kit's stock
 OpenROAD flow (flow/) into a block of its own size, and its routed netlist, clock-tree
 buffers included, runs on the kit's cell transistors. layout/soutia.py places soutia_afe,
-the PD input and the routed sequencer in a macro of 172.7 um by 75.2 um and draws the
+the PD input and the routed sequencer in a macro of 175.8 um by 75.2 um and draws the
 wires between them. DRC and LVS are clean on every drawn cell and on the macro, every
 analog row runs on the C-only extractions of soutia_afe and soutia_pdin, and the wake's
 settling is also judged on the flat extraction of the whole macro. A small digital top
@@ -25,7 +25,7 @@ bench.
 ## Block diagram
 
 ```
-  +--- soutia, 172.7 um by 75.2 um -------------------------------------------------+
+  +--- soutia, 175.8 um by 75.2 um -------------------------------------------------+
   |                                        +--- soutia_afe ----------------------+ |
   |                                        |  [ soutia_bias ]--- BP, sleep ---+  | |
   PD --[ soutia_pdin ]--+                  |        ^ bias_en                 |  |---- IBIAS
@@ -40,7 +40,7 @@ bench.
   +--------------------------------------------------------------------------------+
 ```
 
-![soutia as drawn, 172.7 um by 75.2 um](doc/soutia_layout.png)
+![soutia as drawn, 175.8 um by 75.2 um](doc/soutia_layout.png)
 
 | Block | File | Contents |
 |---|---|---|
@@ -48,7 +48,7 @@ bench.
 | soutia_fb | circuits/soutia_fb.spice | rppd Rf of 100 kOhm with a cap_cmim Cf across it |
 | soutia_clamp | circuits/soutia_clamp.spice | gate from OUT to VREF on the sleep line, gate from OUT to IIN on clamp_en |
 | soutia_core | circuits/soutia_core.spice, layout/soutia_core.py | amplifier, feedback and clamp, with OUT and FB as separate pins; drawn |
-| soutia_bias | circuits/soutia_bias.spice, layout/soutia_bias.py | PMOS mirror from IBIAS, its diode closed through a 100 kOhm gate resistor, power-down switch, sleep line; drawn |
+| soutia_bias | circuits/soutia_bias.spice, layout/soutia_bias.py | PMOS mirror from IBIAS, its diode closed through a 65 kOhm gate resistor and, once a replica of MB sees the bias line near its level, through a bypass across it; power-down switch, sleep line; drawn |
 | soutia_afe | circuits/soutia_afe.spice, layout/soutia_afe.py | core and bias, OUT and FB as separate pins; drawn |
 | soutia_pdin | circuits/soutia_pdin.spice, layout/soutia_pdin.py | Schmitt input on PD, so that the sequencer and the bias act on one full-swing decision |
 | soutia_seq | rtl/soutia_seq.sv, flow/ | wake sequencer, routed by the stock OpenROAD flow into sg13g2 cells |
@@ -68,13 +68,13 @@ Metal3 tracks. Two TopMetal1 straps, VSS and VDD, run the height of the macro be
 the channel and soutia_afe, and a chip's TopMetal2 grid drops its vias on them. The
 sequencer joins them on its Metal5 straps and soutia_afe on Metal4.
 
-![soutia_core as drawn, 95.8 um by 62.4 um](doc/soutia_core_layout.png)
+![soutia_core as drawn, 98.9 um by 62.4 um](doc/soutia_core_layout.png)
 
 Every signal pin lies on the boundary on a router's track, on a layer that the stock
 flow routes and that enters the macro on its preferred direction, at least two tracks
 from its neighbours. The tracks start at the macro's origin (Metal2 and Metal4 every
 0.42 um, Metal3 and Metal5 every 0.48 um), so the macro must be placed on a multiple
-of 0.42 um in x and 0.48 um in y; flow/integrate/ places it at (26.88, 30.24).
+of 0.42 um in x and 0.48 um in y; flow/integrate/ places it at (40.32, 30.24).
 
 | Pin | Edge | Layer | Centre (um) |
 |---|---|---|---|
@@ -92,20 +92,34 @@ the sequencer. make pex prints 0.61 fF on IIN and 0.94 fF on VOUT for the wires 
 the pins to soutia_afe (budgets 10 fF and 30 fF).
 
 signoff/soutia_macro.toml signs off the macro whole: DRC, LVS against circuits/ and the
-sequencer's routed netlist, the LEF check, the area of 12,995 um2 against 15,000 um2, a
+sequencer's routed netlist, the LEF check, the area of 13,226 um2 against 15,000 um2, a
 planted wiring slip in the channel that LVS must catch, and the rows in Results. Its
 settling row runs benches/macro_wake.sp, the wake bench cut at 4 us with the two
 half-edge clock sources, on the macro's flat C-only extraction with the sequencer's
-cells, about 5 minutes a corner. The whole wake bench on the same extraction gave the
-same 0.0109% at typ in 11.5 minutes. The cut deck keeps the split edges rather than the
-plain source with the 0.2 ns step bound, which costs about three times the run time in
-the wake bench; it was not run on the flat extraction with the bound.
+cells, about 5 minutes a corner. The same deck with `plain=1` drives CLK from one pulse
+source with the step bound to a tenth of the edge, which make clock runs outside CI
+(doc/clock.md), because it takes several times as long.
 
-In the integrator's run (flow/integrate/, make integrate) a top of three flops drives
-PD and samples READY, and the analog pins go straight to top-level pins, held from
-buffering. The top's grid is the platform's with TopMetal2 straps every 24 um, which
-drop their vias on the macro's TopMetal1 straps, and OpenROAD's check_power_grid finds
-both supply nets in one piece with the macro on them.
+The macro is delivered as its GDS, the LEF abstract (make lef), the Verilog stub
+layout/soutia.v, the flat extraction (make pex) and the Verilog-A model. The LEF blocks
+Metal1 to TopMetal1 over the whole outline apart from each pin and its spacing, gives
+VDD and VSS as one TopMetal1 pin each over the strap's length, and gives IIN, VREF, VOUT
+and IBIAS direction INOUT, as the stub declares them. They carry current both ways and
+no logic drives them.
+
+In the integrator's run (flow/integrate/, make integrate) a small top reads the stub,
+drives PD from a flop, samples READY, and brings the analog pins out as inout ports,
+with no DONT_BUFFER_PORTS and no set_dont_touch. A relay of flops fixed on every side
+of the macro makes nets cross it. The run prints the router's violations, the pins
+left open, the top's signal wires on Metal1 to Metal5 inside the macro's outline and the
+cells other than the macro on the analog nets, each held at 0 by a row of
+signoff/soutia_macro.toml. A top port declared output got a logic buffer on VOUT from
+the stock flow's port buffering, whatever the stub said, and the flow's repair after
+global routing stops with RSZ-0074 on nets that an inout macro pin drives, so the run
+sets SKIP_INCREMENTAL_REPAIR = 1 (doc/failures.rst). The top's grid is the platform's
+with TopMetal2 straps every 24 um, which drop their vias on the macro's TopMetal1
+straps, and OpenROAD's check_power_grid finds both supply nets in one piece with the
+macro on them.
 
 ## Results
 
@@ -180,10 +194,10 @@ the printed figures.
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V |
-| IIN | input | photodiode cathode, current into the macro; held at VREF by the loop. While clamped at wake it rises up to 0.27 V (typ) and 0.33 V (slow_cold) above VREF for about 100 ns |
-| VREF | input | 0.45 V reference. While clamped at wake it carries at most 4.2 uA; at sleep entry OUT and the ADC load return at most 0.86 pC into it (sign-off run of cf6e70b), which arrived as a pulse of 134 uA for 10 ns at typ and 70 uA for 18 ns at slow_cold in the runs of doc/wake_waveforms.md. Asleep it carries the photocurrent |
-| VOUT | output | VREF plus 100 kOhm times the photocurrent, drives the ADC's 1 pF sampling load |
-| IBIAS | input | 10 uA drawn out of the macro by an NMOS mirror, stopped in power-down. Awake the pin sits at BP, 0.80 V at typ, 0.61 V at slow_cold, 0.66 V at slow_hot and 1.00 V at fast_hot. At wake the current out of the pin peaks at 11.2 to 12.6 uA over the corners on the extracted soutia_afe (at most 20 uA, the project's own row), because MB's gate closes onto it through 100 kOhm. Capacitance on the pin slows BP: with 300 fF added, BP settles to 1 mV in 330 ns at slow_cold, still before the clamp opens |
+| IIN | inout, analog | photodiode cathode, current into the macro; held at VREF by the loop. While clamped at wake it rises up to 0.27 V (typ) and 0.33 V (slow_cold) above VREF for about 100 ns. Both the main loop and the clamped follower keep 50 deg of phase margin up to 4.5 pF at every corner (rows stability_cpd_max and follower_stability_cpd_max)
+| VREF | inout, analog | 0.45 V reference. While clamped at wake it carries at most 4.2 uA; at sleep entry OUT and the ADC load return at most 0.86 pC into it (sign-off run of cf6e70b), which arrived as a pulse of 134 uA for 10 ns at typ and 70 uA for 18 ns at slow_cold in the runs of doc/wake_waveforms.md. Asleep it carries the photocurrent |
+| VOUT | inout, analog | VREF plus 100 kOhm times the photocurrent, drives the ADC's 1 pF sampling load |
+| IBIAS | inout, analog | 10 uA drawn out of the macro by an NMOS mirror, stopped in power-down, through a bias line of 2 pF in the benches. Awake the pin sits at BP, 0.80 V at typ, 0.61 V at slow_cold, 0.66 V at slow_hot and 1.00 V at fast_hot. At wake MB charges the line through its 65 kOhm gate resistor until a replica of MB closes a bypass across it, and IBIAS is within 0.04 mV of its final voltage when the clamp opens (row wake_ibias_settled, at most 3 mV). make ibias held that row, the output after READY and the sink's current within 20 uA from 0 to 10 pF on the line (doc/ibias.md) |
 | PD | input | power-down, active high, asynchronous, through a Schmitt input (0.65 to 0.82 V rising, 0.38 to 0.56 V falling over the corners). It must be high while VDD comes up. A pulse that crosses the rising threshold restarts the wake, and READY falls before the output moves |
 | CLK | input | 8 MHz wake clock, may run in power-down |
 | READY | output | rises on the 16th rising CLK edge after PD falls (17th where PD falls near an edge), falls at once when PD rises |
@@ -212,14 +226,15 @@ their figures are used).
 | `make mc VDD=1.08` | the whole macro's wake with mismatch, 100 dies at slow_cold and at slow_hot, outside CI; prints the yield with its 95% bound and the offset's mean and 3 sigma, and writes doc/montecarlo.md. CHAR_JOBS sets the simulations run at once |
 | `make size` | the sizing procedure; prints each hand figure beside the simulated one at typ, slow_cold and slow_hot, and the device sizes |
 | `make layout` | runs the sequencer's flow where its result is out of date, draws soutia_core, soutia_pdin, soutia_bias, soutia_afe and the macro soutia into build/layout/ and runs layout/check_rules.py on each (LU.b and the wide-line spacing rules); prints each rule's violations |
-| `make lef` | the macro's LEF abstract build/lef/soutia.lef, written by Magic from build/layout/soutia.gds with every metal outside the pins blocked |
+| `make lef` | the macro's LEF abstract build/lef/soutia.lef, written by Magic from a flat copy of build/layout/soutia.gds, with Metal1 to TopMetal1 blocked over the whole outline apart from the pins and each supply strap one pin |
 | `make pex` | the C-only extractions of soutia_core, soutia_afe and the macro (`signoff extract`), then the capacitance of the wires from the IIN and VOUT pins to soutia_afe (soutia/pinwires.py) |
-| `make integrate` | places the macro from its LEF and GDS in the small digital top of flow/integrate/ and routes it with the stock flow in build/integrate/; prints route_violations and unconnected_pins (soutia/integrate.py) |
+| `make integrate` | places the macro from its LEF and GDS in the small digital top of flow/integrate/ and routes it with the stock flow in build/integrate/; prints route_violations, unconnected_pins, wires_over_macro and analog_net_cells (soutia/integrate.py) |
 | `make model` | compiles model/soutia.va with OpenVAF into build/model/ and runs the model bench at typ: the fitted parameters, both bandwidths, bw_err_pct and both run times |
 | `make rtl` | builds the sequencer's netlists (`make rtl-netlists`: Yosys, the OpenROAD flow into build/flow/ and the transistor netlist) and runs every logic check: the Icarus bench on the RTL and both netlists, the check on the cells' transistors, and the bench around the model with the reset test; prints the counts of passed checks, failures and unknown outputs |
 | `make datasheet` | doc/datasheet.md and its plots from the last `signoff run signoff/soutia.toml` (as make check leaves it) and from make mc's record and run folder build/mc, and fails with a message where either is missing; runs the overload, pdcap and track benches of char/datasheet.toml at every corner first |
 | `make glitch` | single PD pulses of several heights and widths with READY high, at typ, slow_cold and fast_hot, from char/glitch.toml, outside CI; prints each run's figures |
-| `make clock` | the wake with CLK from one plain pulse source and the 0.2 ns step bound, at the four corners and four phases of CLK against PD (CLOCK_PHASES), from char/clock.toml, outside CI; prints each run's figures |
+| `make clock` | the wake of the macro's flat extraction with CLK from one plain pulse source and the step bound to a tenth of the edge, at the four corners, edges of 1 and 0.5 ns (CLOCK_EDGES) and phases 0 and 0.5 of CLK against PD (CLOCK_PHASES), from char/clock.toml, outside CI; prints each run's figures |
+| `make ibias` | the wake bench with 0, 0.3, 1, 2, 5 and 10 pF on the bias line (IBIAS_LINE) at slow_cold, slow_hot and fast_hot, from char/ibias.toml, outside CI; prints each run's figures, recorded in doc/ibias.md |
 | `make layout-plot` | the pictures of soutia_core and of the macro in doc/ |
 
 The project needs `signoff`, the sign-off command, on PATH, with ngspice, OpenVAF,
@@ -248,8 +263,11 @@ probe between the separate OUT and FB pins, the others with both on VOUT) with b
 and clamp_en held by kit inverters, and print no figure unless the clamp is off and the
 bias on. wake and supply run the whole macro, the Schmitt input and the routed
 sequencer included, on transistors. CLK is one pulse source with 1 ns edges, as an
-integrator drives it, and the tran line bounds the step to 0.2 ns (doc/clock.md and
-doc/failures.rst, "Timestep too small at clock edges"). The wake bench
+integrator drives it, and the tran line bounds the step to 0.2 ns, with which no run of
+the hierarchical netlist has failed. On the macro's flat extraction a tenth of the edge
+is needed (doc/clock.md and doc/failures.rst, "Timestep too small at clock edges"). The
+fixture gives the bias line 2 pF (`.param cibias`) and the photodiode 2 pF (`.param cpd`),
+which make ibias and the rows at the photodiode limit change. The wake bench
 also applies PD pulses of 0.5, 0.6 and 0.7 VDD and a full-swing pulse of 3 ns with
 READY high, and prints the largest output error while READY is high.
 
