@@ -385,7 +385,10 @@ it. Where a case was simulated here, the run is named.
        5.24 pF, fast_hot).
      - stability_cpd_max and follower_stability_cpd_max at 4.5 pF, every corner. The
        planted narrow_follower_gate (the 4 um gate) fails the second. The pdcap bench
-       of make datasheet sweeps both loops.
+       of make datasheet sweeps both loops. Open: the wake bench with a 4.5 pF
+       photodiode at slow_cold (fb69efb) gave 1.56% of output error while READY is high
+       over its PD pulses, against 0.04% at 2 pF, so the wake's rows do not yet hold
+       at the datasheet's largest photodiode. No row runs the wake there yet.
    * - R7-3
      - With the chip's line capacitance on IBIAS the bias loop through the gate
        resistor took 839 ns (1 pF) to 1604 ns (3 pF) to settle at slow_cold, past

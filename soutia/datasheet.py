@@ -1180,7 +1180,11 @@ def limit_lines(data):
             "bench. Both loops keep 50 deg or more up to the lower of their two limits, "
             f"{figure_text(cpd)} pF at the worst corner ({cpd_corner}). The specification's photodiode is "
             f"2 pF, and the rows stability_cpd_max and follower_stability_cpd_max hold both loops at "
-            f"{data.cpd_max_pf:g} pF at every corner of the sign-off run."),
+            f"{data.cpd_max_pf:g} pF at every corner of the sign-off run. The wake bench with a 4.5 pF "
+            "photodiode (`signoff sim signoff/soutia.toml wake --corner slow_cold --at cpd=4.5p,2p --at "
+            "cibias=10p,2p` at commit fb69efb) met every row but one: the output error while READY is high "
+            "over the bench's PD pulses reached 1.56% at slow_cold, against 0.04% with 2 pF and the 1% "
+            "that the project's row holds at 2 pF. The bias line's capacitance made no difference to it."),
         bullet(
             "**ADC track time.** With 4 uA settled, the ADC's 1 pF capacitor is reset to ground and then "
             "connected to VOUT by a transmission gate of kit devices (NMOS 4 um, PMOS 10 um, both 0.13 um "

@@ -194,7 +194,7 @@ the printed figures.
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V |
-| IIN | inout, analog | photodiode cathode, current into the macro; held at VREF by the loop. While clamped at wake it rises up to 0.30 V (typ) and 0.32 V (slow_cold) above VREF for about 100 ns (doc/wake_waveforms.md). Both the main loop and the clamped follower keep 50 deg of phase margin up to 4.5 pF at every corner (rows stability_cpd_max and follower_stability_cpd_max) |
+| IIN | inout, analog | photodiode cathode, current into the macro; held at VREF by the loop. While clamped at wake it rises up to 0.30 V (typ) and 0.32 V (slow_cold) above VREF for about 100 ns (doc/wake_waveforms.md). Both the main loop and the clamped follower keep 50 deg of phase margin up to 4.5 pF at every corner (rows stability_cpd_max and follower_stability_cpd_max). At 4.5 pF the wake bench at slow_cold gave 1.56% of output error while READY is high over its PD pulses, above the 1% that the row holds at 2 pF (doc/design_review.rst, R7-2) |
 | VREF | inout, analog | 0.45 V reference. While clamped at wake it carries at most 4.2 uA; at sleep entry OUT and the ADC load return at most 0.86 pC into it (sign-off run of cf6e70b), which arrived as a pulse of 134 uA for 10 ns at typ and 70 uA for 18 ns at slow_cold in the runs of doc/wake_waveforms.md. Asleep it carries the photocurrent |
 | VOUT | inout, analog | VREF plus 100 kOhm times the photocurrent, drives the ADC's 1 pF sampling load |
 | IBIAS | inout, analog | 10 uA drawn out of the macro by an NMOS mirror, stopped in power-down, through a bias line of 2 pF in the benches. Awake the pin sits at BP, 0.80 V at typ, 0.61 V at slow_cold, 0.66 V at slow_hot and 1.00 V at fast_hot. At wake MB charges the line through its 65 kOhm gate resistor until a replica of MB closes a bypass across it, and IBIAS is within 0.04 mV of its final voltage when the clamp opens (row wake_ibias_settled, at most 3 mV). make ibias held that row, the output after READY and the sink's current within 20 uA from 0 to 10 pF on the line (doc/ibias.md) |
