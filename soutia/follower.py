@@ -91,13 +91,19 @@ def with_parameters(deck, environment):
     return "\n".join(body[:-1] + lines + [".end", ""])
 
 
-def run_bench():
+def probed_cells(name):
+    """signoff's netlist with the probed copy of soutia_afe added, written to name in the run folder."""
     header, netlist, folder, _ = signoff_environment()
     folder.mkdir(parents=True, exist_ok=True)
     text = netlist.read_text()
     core, moved = probed_core(text, AFE)
-    cells = folder / "follower_cells.spice"
+    cells = folder / name
     cells.write_text(text + "\n" + core)
+    return header, folder, cells, moved
+
+
+def run_bench():
+    header, folder, cells, moved = probed_cells("follower_cells.spice")
     deck = with_parameters(deck_text(DECK, header, cells), os.environ)
     log = ngspice.run(deck, "follower", folder)
     check_log(log, "follower")

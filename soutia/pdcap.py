@@ -3,9 +3,9 @@ import sys
 
 import numpy as np
 
-from model.fit import check_log, deck_text, signoff_environment
+from model.fit import check_log, deck_text
 from soutia import ngspice
-from soutia.follower import AFE, probed_core
+from soutia.follower import probed_cells
 
 DECKS = {
     "main": ngspice.REPOSITORY / "benches" / "pdcap.sp",
@@ -64,12 +64,7 @@ def limits(sweeps):
 
 
 def run_bench():
-    header, netlist, folder, _ = signoff_environment()
-    folder.mkdir(parents=True, exist_ok=True)
-    text = netlist.read_text()
-    core, _ = probed_core(text, AFE)
-    cells = folder / "pdcap_cells.spice"
-    cells.write_text(text + "\n" + core)
+    header, folder, cells, _ = probed_cells("pdcap_cells.spice")
 
     # one deck at a time, since signoff already runs corners side by side
     sweeps = {}
