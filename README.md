@@ -123,71 +123,83 @@ macro on them.
 
 ## Results
 
-.ci/run on a clean clone of 16881f4 with an empty HOME on 2026-12-26 ended SIGNOFF
-PASS for all six configurations, with every planted fault caught, and took 787 s
-(the configurations run side by side). signoff/pending is empty. The figures below are
-from that run, whose values.csv of every configuration equals that of the same run on a
-clean clone of f235268 (805 s). doc/datasheet.md comes from the run of 16881f4, by make
-datasheet in the same clone. Worst is the worst value over the corners that the row names. The
-corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss,
-1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C). The last column says what each row's
-bench simulated. signoff's status column says "met on the schematic" for the rows of
-signoff/soutia.toml, because those benches also hold the kit's inverter that drives
-bias_en and clamp_en, or the sequencer's routed netlist, from their schematics.
+.ci/run on a clean clone of ad772a8 with an empty HOME on 2026-12-26 ended SIGNOFF PASS
+for all six configurations, with every planted fault caught (six), and took 1681 s,
+while make clock, make corners, make glitch and three other simulations shared the 8
+cores. signoff/pending is empty. The figures below are from that run. Worst is the worst
+value over the corners that the row names. The corners are typ (tt, 1.2 V, 27 C),
+slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V,
+85 C). The last column says what each row's bench simulated. signoff's status column
+says "met on the schematic" for the rows of signoff/soutia.toml, because those benches
+also hold the kit's inverter that drives bias_en and clamp_en, or the sequencer's routed
+netlist, from their schematics. doc/datasheet.md was not made again from this run,
+because make mc's run folder, whose offsets its histogram reads, is not on this machine
+and make mc was not rerun. It still shows the run of 16881f4.
 
 | Row | Limit | Worst | Where | Range | Extracted in the run |
 |---|---|---|---|---|---|
 | transimpedance | 98 to 102 dBOhm | 99.12 dBOhm | fast_hot | 99.12 to 100.85 | soutia_afe |
-| bandwidth | at least 1 MHz | 1.51 MHz | slow_hot | 1.51 to 2.30 | soutia_afe |
+| bandwidth | at least 1 MHz | 1.51 MHz | slow_hot | 1.51 to 2.29 | soutia_afe |
 | noise, 1 kHz to 1 MHz | at most 1.0 nA rms | 0.77 nA | fast_hot | 0.56 to 0.77 | soutia_afe |
-| settling at READY, 2 uA | at most 1% | 0.00009% | slow_hot | 0 to 0.00009 | soutia_afe, soutia_pdin; sequencer's routed netlist |
-| offset, mean and 3 sigma of 30 samples | within 15 mV | 7.14 mV | slow_cold | -6.15 to 7.14 | soutia_afe |
-| active current | at most 120 uA | 84.2 uA | typ | | soutia_afe, soutia_pdin; sequencer's routed netlist |
-| power-down current | at most 2 uA | 0.69 uA | fast_hot | | soutia_afe, soutia_pdin; sequencer's routed netlist |
-| phase margin | at least 50 deg | 63.2 deg | fast_hot | 63.2 to 70.7 | soutia_afe |
+| settling at READY, 2 uA | at most 1% | 0.00005% | slow_hot | 0 to 0.00005 | soutia_afe, soutia_pdin; sequencer's routed netlist |
+| offset, mean and 3 sigma of 30 samples | within 15 mV | 10.57 mV | slow_cold | -9.25 to 10.57 | soutia_afe |
+| active current | at most 120 uA | 84.4 uA | typ | | soutia_afe, soutia_pdin; sequencer's routed netlist |
+| power-down current | at most 2 uA | 0.75 uA | fast_hot | | soutia_afe, soutia_pdin; sequencer's routed netlist |
+| phase margin | at least 50 deg | 63.5 deg | fast_hot | 63.5 to 71.0 | soutia_afe |
 | output at 4 uA after wake | 0.83 to 0.87 V | 0.847 V | typ | | soutia_afe, soutia_pdin; sequencer's routed netlist |
 | output above VREF at 2 uA after wake | 158.9 to 251.7 mV | 180.8 mV | fast_hot | 180.8 to 220.6 | soutia_afe, soutia_pdin; sequencer's routed netlist |
-| model bandwidth against the transistors | at most 10% | 1.20% | fast_hot | 0.66 to 1.20 | soutia_afe |
+| model bandwidth against the transistors | at most 10% | 1.32% | fast_hot | 0.65 to 1.32 | soutia_afe |
 | sequencer's bench around the model, failures | 0 | 0 | typ | 34 checks | the model fitted to soutia_afe |
 | reset test, unknown outputs | 0 | 0 | | RTL and routed netlist | none, logic |
 | router violations of the sequencer's flow | 0 | 0 | | | none, flow |
 | setup slack, slow and fast, 5% derate | at least 0 ns | 10.33 ns | | | routed sequencer |
 | hold slack, slow and fast, 5% derate | at least 0 ns | 0.073 ns | | | routed sequencer |
 | nonlinearity at 1.08 V (stretch) | at most 1% | 0.0025% | slow_hot | | soutia_afe |
-| phase margin, 30 samples at 1.08 V (stretch) | at least 50 deg | 62.6 deg | fast_hot | 62.6 to 70.9 | soutia_afe |
+| phase margin, 30 samples at 1.08 V (stretch) | at least 50 deg | 62.9 deg | fast_hot | 62.9 to 71.2 | soutia_afe |
 | VREF current in power-down (own row) | at most 1 uA | 0.26 uA | fast_hot | 0.005 to 0.26 | soutia_afe, soutia_pdin; sequencer's routed netlist |
-| peak VREF current while clamped at wake, 2 uA (own row) | at most 10 uA | 3.98 uA | fast_hot | 3.05 to 3.98 | soutia_afe, soutia_pdin; sequencer's routed netlist |
-| peak current out of IBIAS at wake (own row) | at most 20 uA | 12.6 uA | fast_hot | 11.2 to 12.6; 286 uA before the gate resistor | soutia_afe, soutia_pdin; sequencer's routed netlist |
-| VREF charge at sleep entry, 4 uA (own row) | at most 1 pC | 0.85 pC | slow_hot | 0.67 to 0.85 | soutia_afe, soutia_pdin; sequencer's routed netlist |
+| peak VREF current while clamped at wake, 2 uA (own row) | at most 10 uA | 3.95 uA | fast_hot | 3.05 to 3.95 | soutia_afe, soutia_pdin; sequencer's routed netlist |
+| peak current into the chip's sink at wake, 2 pF line (own row) | at most 20 uA | 11.7 uA | fast_hot | 10.4 to 11.7 | soutia_afe, soutia_pdin; sequencer's routed netlist |
+| IBIAS at the clamp's release against settled, 2 pF line (own row) | at most 3 mV | 0.056 mV | fast_hot | 0.030 to 0.056 | soutia_afe, soutia_pdin; sequencer's routed netlist |
+| output error from READY to 1 us after it, 2 uA (own row) | at most 1% | 0.00007% | slow_hot | 0 to 0.00007 | soutia_afe, soutia_pdin; sequencer's routed netlist |
+| VREF charge at sleep entry, 4 uA (own row) | at most 1 pC | 0.85 pC | slow_hot | 0.69 to 0.85 | soutia_afe, soutia_pdin; sequencer's routed netlist |
 | output error while READY is high over PD pulses (own row) | at most 1% | 0.35% | slow_hot | 0.04 to 0.35 | soutia_afe, soutia_pdin; sequencer's routed netlist |
-| phase margin of the clamped follower, loop gain (own row) | at least 50 deg | 60.4 deg | slow_cold | 60.4 to 65.2 | soutia_afe, its input pair's IIN gates cut for the probe |
-| settling at READY on the whole macro (signoff/soutia_macro.toml) | at most 1% | 0.016% | fast_hot | 0.006 to 0.016, typ, slow_cold, fast_hot | soutia, flat, the sequencer's cells included |
-| router violations in the integrator's top (soutia_macro) | 0 | 0 | | | LEF and GDS of soutia |
-| pins left open in the integrator's top (soutia_macro) | 0 | 0 | | | LEF and GDS of soutia |
-| bandwidth of soutia_afe alone (soutia_afe) | at least 1 MHz | 1.51 MHz | slow_hot | 1.51 to 2.30, typ, slow_hot, fast_hot | soutia_afe |
+| phase margin of the clamped follower, loop gain (own row) | at least 50 deg | 66.4 deg | slow_cold | 66.4 to 68.6 | soutia_afe, its input pair's IIN gates cut for the probe |
+| phase margin with a 4.5 pF photodiode (own row) | at least 50 deg | 52.5 deg | fast_hot | 52.5 to 61.9 | soutia_afe |
+| phase margin of the clamped follower with a 4.5 pF photodiode (own row) | at least 50 deg | 57.0 deg | slow_cold | 57.0 to 60.7 | soutia_afe, probed as above |
+| settling at READY on the whole macro (signoff/soutia_macro.toml) | at most 1% | 0.025% | fast_hot | 0.011 to 0.025, typ, slow_cold, fast_hot | soutia, flat, the sequencer's cells included |
+| router violations in the integrator's top (soutia_macro) | 0 | 0 | | | LEF, GDS and stub of soutia |
+| pins left open in the integrator's top (soutia_macro) | 0 | 0 | | | LEF, GDS and stub of soutia |
+| the top's wires on Metal1 to Metal5 over the macro (soutia_macro) | 0 | 0 | | | LEF, GDS and stub of soutia |
+| cells other than the macro on the analog nets (soutia_macro) | 0 | 0 | | | LEF, GDS and stub of soutia |
+| bandwidth of soutia_afe alone (soutia_afe) | at least 1 MHz | 1.51 MHz | slow_hot | 1.51 to 2.29, typ, slow_hot, fast_hot | soutia_afe |
 | M7 copy against six times IBIAS (soutia_bias) | within 5% | 2.79% | fast_hot | -0.50 to 2.79, typ, slow_cold, fast_hot | soutia_bias |
 | Schmitt hysteresis (soutia_pdin) | at least 150 mV | 218 mV | fast_hot | 218 to 286, typ, slow_cold, fast_hot | soutia_pdin |
-| phase margin of the core alone (soutia_core) | at least 50 deg | 63.2 deg | fast_hot | 63.2 to 70.7, typ, slow_cold, fast_hot | soutia_core, with soutia_bias's schematic |
+| phase margin of the core alone (soutia_core) | at least 50 deg | 63.5 deg | fast_hot | 63.5 to 71.0, typ, slow_cold, fast_hot | soutia_core, with soutia_bias's schematic |
 
-The areas are 12,995 um2 for the macro (at most 15,000 um2), 8,427 um2 for
-soutia_afe, 5,978 um2 for soutia_core, 681 um2 for soutia_bias and 74 um2 for
-soutia_pdin. make pex on the clone of f235268 printed 0.61 fF on IIN and 0.94 fF on VOUT for
-the wires from the pins to soutia_afe.
+The offset's 3 sigma rose from 7.14 mV in the run of 16881f4 to 10.57 mV. The 30 samples
+draw their mismatch by device, and the extraction of the wider OUT-to-IIN gate and the
+bias's new devices numbers the devices differently. On the schematic the offset of 30
+samples at typ did not change with the gate's width. make mc's 100 dies gave 9.64 mV at
+slow_cold before these changes.
+
+The areas are 13,226 um2 for the macro (at most 15,000 um2). The core is 98.9 um by
+62.4 um and soutia_afe 119.7 um by 70.4 um. make pex was not run again in this round, so
+the pin wires' 0.61 fF on IIN and 0.94 fF on VOUT are from the clone of f235268.
 
 The wake takes the clamp off on the 4th and raises READY on the 16th rising CLK edge
-after PD falls at every corner. make clock ran the wake with a plain CLK pulse source
-at four corners and four phases (doc/clock.md), and all 16 runs settled with the same
-counts.
+after PD falls at every corner. make clock ran the wake of the flat extraction with a
+plain CLK pulse source and a step bound of a tenth of the edge (doc/clock.md): every run
+with 1 ns edges that ended settled with the same counts, and the runs with 0.5 ns edges
+did not end in this round. make ibias swept the bias line from 0 to 10 pF
+(doc/ibias.md). make corners and make glitch ran again on a clean clone of fb69efb
+(doc/corners.md, doc/glitch.md).
 
-make mc at 1.08 V on a clean clone of 983d1d8, whose circuits are those of f235268 and
-whose drawing scripts differ only in how they write their GDS, met settling and bandwidth in 100 of 100 dies at slow_cold and at slow_hot,
-a yield of at least 97.05% at 95% confidence, with the offset's mean and 3 sigma at
--8.23 to 9.64 mV (slow_cold) and -8.08 to 9.25 mV (slow_hot) (doc/montecarlo.md, 4135 s
-with 3 simulations at once). make corners and make glitch were not run again in this
-round. doc/corners.md is from 25c6718, before soutia_afe and soutia_pdin were drawn, and
-doc/failures.rst ("READY over a disturbed output after a PD pulse") records the glitch
-runs of cf6e70b. doc/wake_waveforms.md records what the wake's waveforms show beyond
-the printed figures.
+make mc at 1.08 V on a clean clone of 983d1d8 met settling and bandwidth in 100 of 100
+dies at slow_cold and at slow_hot, a yield of at least 97.05% at 95% confidence, with the
+offset's mean and 3 sigma at -8.23 to 9.64 mV (slow_cold) and -8.08 to 9.25 mV
+(slow_hot) (doc/montecarlo.md, 4135 s with 3 simulations at once). It predates the bias
+line's detector and the wider follower gate and was not run again.
+doc/wake_waveforms.md records what the wake's waveforms show beyond the printed figures.
 
 ## Ports
 
@@ -213,11 +225,11 @@ make check   # builds from source, runs pytest, the logic checks and signoff run
 
 Those that simulate build what they need first (the sequencer's netlists and the drawn
 cells). In this round make layout, lef and check ran in .ci/run on clean clones of
-f235268 and 16881f4, make pex on the first and make datasheet on the second, make mc on a clean clone of 983d1d8,
-make clock in a work tree at bd81c8e with the step bound in place, and make integrate on
-a clean clone of the macro's branch before it was merged. make typ, corners, size,
-model, rtl and glitch were last run in earlier rounds (Results names those runs where
-their figures are used).
+5817d9b, ad772a8 and 3141748, make integrate in the work tree at a593e03, make clock on a
+clean clone of 1c8a3a9 (doc/clock.md), make ibias on dd87474 (doc/ibias.md), and make
+corners and make glitch's command on a clean clone of fb69efb. make typ, size, pex, mc,
+model, rtl and datasheet were last run in earlier rounds (Results names those runs
+where their figures are used).
 
 | Target | What it does and prints |
 |---|---|
@@ -330,8 +342,10 @@ readers in soutia/netlist.py. The simulated currents include the bench mirror's 
 - doc/corners.md: every row at every corner and crossing, from make corners.
 - doc/montecarlo.md: yield, offset and worst dies of the wake with mismatch, from
   make mc.
-- doc/clock.md: the wake with a plain CLK pulse source at four corners and four phases,
-  from make clock, with the attempts that found the step bound.
+- doc/clock.md: the wake of the flat extraction with a plain CLK pulse source, from make
+  clock, with the attempts that found the step bound.
+- doc/ibias.md: the wake with 0 to 10 pF on the bias line, from make ibias.
+- doc/glitch.md: single PD pulses with READY high, from make glitch.
 - doc/datasheet.md: the datasheet, generated by make datasheet from the sign-off run
   and make mc's record, with its plots.
 - doc/wake_waveforms.md: supply, reference and output waveforms through the wake and
