@@ -11,6 +11,11 @@ xinv_clamp clamp_en vdd vdd 0 sg13g2_inv_1
 * PHOTOCURRENT
 ipd iin 0 dc 0 ac 1
 
+* OPERATING POINT HINT
+* Rg in soutia_bias carries no steady current, so on the first Newton step its
+* segments float with IBIAS and the matrix is singular. IBIAS starts near BP.
+.nodeset v(ibias)={vdd-0.4}
+
 xdut vdd 0 iin vref vout vout ibias bias_en clamp_en soutia_afe
 
 .control

@@ -17,6 +17,11 @@ ipd iin 0 dc 2u
 vprobe iin_gate iin dc 0 ac 1
 iprobe 0 iin dc 0 ac 0
 
+* OPERATING POINT HINT
+* Rg in soutia_bias carries no steady current, so on the first Newton step its
+* segments float with IBIAS and the matrix is singular. IBIAS starts near BP.
+.nodeset v(ibias)={vdd-0.4}
+
 xdut vdd 0 iin vref vout vout ibias bias_en clamp_en iin_gate soutia_afe_probed
 
 .control

@@ -16,6 +16,11 @@ vdrive vout 0 dc 0.45 ac 1
 vhold iin 0 dc 0.45 ac 0
 vsense pin_iin iin dc 0
 
+* OPERATING POINT HINT
+* Rg in soutia_bias carries no steady current, so on the first Newton step its
+* segments float with IBIAS and the matrix is singular. IBIAS starts near BP.
+.nodeset v(ibias)={vdd-0.4}
+
 xdut vdd 0 pin_iin vref vout vout ibias bias_en clamp_en soutia_afe
 
 .control

@@ -15,6 +15,11 @@ ipd iin 0 dc 0 ac 1
 * the loop starts at the level of VREF, as in the open-loop deck
 .nodeset v(vout)=0.45 v(iin)=0.45
 
+* OPERATING POINT HINT
+* Rg in soutia_bias carries no steady current, so on the first Newton step its
+* segments float with IBIAS and the matrix is singular. IBIAS starts near BP.
+.nodeset v(ibias)={vdd-0.4}
+
 xdut vdd 0 iin vref vout vout ibias bias_en clamp_en soutia_afe
 
 .control

@@ -17,8 +17,9 @@ vbreak fb vout dc 0 ac 1
 
 * OPERATING POINT HINT
 * Started from zero, the first iteration at slow_hot met a singular matrix
-* between the segments of Rf, so the loop starts at the level of VREF.
-.nodeset v(vout)=0.45 v(iin)=0.45 v(fb)=0.45
+* between the segments of Rf, so the loop starts at the level of VREF. Rg in
+* soutia_bias floats with IBIAS in the same way, so IBIAS starts near BP.
+.nodeset v(vout)=0.45 v(iin)=0.45 v(fb)=0.45 v(ibias)={vdd-0.4}
 
 xdut vdd 0 iin vref vout fb ibias bias_en clamp_en soutia_afe
 
