@@ -439,9 +439,11 @@ it. Where a case was simulated here, the run is named.
      - Integrators were not told about the ``.nodeset v(ibias)`` that the benches
        needed.
      - minor
-     - The bypass gives IBIAS a path to BP at the operating point, so the benches no
-       longer carry the nodeset, and the datasheet says that none is needed.
-     - The ac, follower and model benches without the nodeset, in every sign-off run.
+     - The datasheet's section on simulating the macro gives the nodeset and its
+       reason. The benches were run without it once the bypass was added, and the
+       follower bench at slow_hot_fast_passives found a singular matrix in make
+       corners, so they keep it.
+     - The datasheet, and make corners with the follower bench at the crossings.
    * - R7-9
      - The mirror bench checks the drawn bias against a schematic copy of M7.
      - minor

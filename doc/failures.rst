@@ -352,10 +352,14 @@ warned of a singular matrix, and the model bench's runner counts that warning as
 failure, so the model bench at typ failed on cb7b529.
 
 Fix: `.nodeset v(ibias)={vdd-0.4}` in the ac, follower and model decks, which start
-the pin near its operating point. Since the bypass across the gate resistor (below, "Bias line
-settling after the clamp opened"), the resistor no longer floats at the operating point.
-The nodeset was taken out of the ac, follower and model decks, and these benches ran at
-all four corners with no singular-matrix warning on a copy of 32cf882.
+the pin near its operating point. Once the bypass across the gate resistor was added (below, "Bias line
+settling after the clamp opened"), the nodeset was taken out of the ac, follower and
+model decks, and these benches ran at all four corners with no singular-matrix warning
+on a copy of 32cf882. make corners on fb69efb then stopped the follower bench at
+slow_hot_fast_passives, with 2 pF and with 4.5 pF, on "singular matrix: check node
+xdut.net_3_45_34_55", a node of the extraction. The nodeset went back into the five
+decks, and `signoff sim char/corners.toml follower --corner slow_hot_fast_passives,typ
+--at cpd=2p,4.5p` then printed 56.3 to 68.4 deg.
 
 Mirror dummies and Cf's plate on the high-impedance nodes
 ---------------------------------------------------------

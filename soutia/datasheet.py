@@ -1218,9 +1218,10 @@ def simulation_lines():
             "edges of 1 ns and 0.5 ns."),
         "",
         paragraph(
-            "The bias needs no nodeset on IBIAS. The bypass across MB's gate resistor conducts at the "
-            "operating point, so the resistor no longer floats there, and the ac, follower and model "
-            "benches find their operating point without one at every corner."),
+            "An operating point of the awake macro should start IBIAS near its working level, for example "
+            "`.nodeset v(ibias)={vdd-0.4}`. MB's gate resistor carries no steady current, so on the first "
+            "Newton step its segments float with IBIAS, and ngspice can find the matrix singular. The "
+            "follower bench did so at slow_hot_fast_passives without the nodeset."),
     ]
 
 
