@@ -192,7 +192,11 @@ plain CLK pulse source and a step bound of a tenth of the edge (doc/clock.md): e
 with 1 ns edges that ended settled with the same counts, and the runs with 0.5 ns edges
 did not end in this round. make ibias swept the bias line from 0 to 10 pF
 (doc/ibias.md). make corners and make glitch ran again on a clean clone of fb69efb
-(doc/corners.md, doc/glitch.md).
+(doc/corners.md, doc/glitch.md). In make corners every row was met at every corner and
+crossing but the two follower rows, whose bench stopped at slow_hot_fast_passives on a
+singular matrix. That clone lacked the IBIAS nodeset, which is now back in the decks, and
+the follower bench then gave 65.4 deg (2 pF) and 56.3 deg (4.5 pF) there
+(doc/failures.rst, "Singular matrix with the gate resistor").
 
 make mc at 1.08 V on a clean clone of 983d1d8 met settling and bandwidth in 100 of 100
 dies at slow_cold and at slow_hot, a yield of at least 97.05% at 95% confidence, with the
