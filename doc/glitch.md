@@ -31,7 +31,6 @@ was low for more than 1 us.
   with READY high was 0.000028% over the 90 runs, against 0.000027% in the run of cf6e70b
   before the gate resistor, the drawn PD input and the bias line's detector.
 - A pulse of VDD for 1 ps restarted the wake at typ and fast_hot and not at slow_cold, and
-  pulses of 0.6 VDD restarted it only at fast_hot, where the Schmitt input's rising
-  threshold is lowest.
+  pulses of 0.6 VDD of 1 ns or longer restarted it only at fast_hot.
 - A restart moves the output by up to about 108% and BP by up to 322 mV (full-swing 20 ns
   at fast_hot) while READY is low, as a short sleep does.
