@@ -408,7 +408,9 @@ it. Where a case was simulated here, the run is named.
        the flat extraction (slow_cold, 1 ns, phase 0.5) at a CLK edge. A Schmitt stage
        at CLK, tried on the hierarchical netlist without the bound, stopped a run
        where the unchanged macro went through, so it was not taken.
-     - make clock on the flat extraction, recorded in doc/clock.md.
+     - make clock on the flat extraction, recorded in doc/clock.md. Every run with
+       1 ns edges that ended met the rule. The runs with 0.5 ns edges take more than
+       an hour each and did not end in this round, so the rule is open for them.
    * - R7-5
      - A stub with VOUT as an output let the stock flow's port buffering put a logic
        buffer on VOUT, and the integrator's run hid it with DONT_BUFFER_PORTS and
@@ -426,7 +428,11 @@ it. Where a case was simulated here, the run is named.
      - doc/corners.md and the glitch record came from before the gate resistor and
        the drawn PD input.
      - minor
-     - make corners and make glitch ran again on the macro as it now stands.
+     - make corners and make glitch ran again on a clean clone of fb69efb. make glitch
+       printed at most 0.000028% of output error with READY high in 90 runs. make
+       corners met every row at every corner and crossing but the follower rows,
+       whose bench stopped on a singular matrix at slow_hot_fast_passives without the
+       IBIAS nodeset (see R7-8), now mended.
      - doc/corners.md and doc/glitch.md.
    * - R7-7
      - tests/test_follower.py tested only the netlist edit.
