@@ -123,10 +123,13 @@ macro on them.
 
 ## Results
 
-.ci/run on a clean clone of ad772a8 with an empty HOME on 2026-12-26 ended SIGNOFF PASS
-for all six configurations, with every planted fault caught (six), and took 1681 s,
-while make clock, make corners, make glitch and three other simulations shared the 8
-cores. signoff/pending is empty. The figures below are from that run. Worst is the worst
+.ci/run on a clean clone of 0338692 with an empty HOME on 2026-12-26 ended SIGNOFF PASS
+for all six configurations, with every planted fault caught (six), and took 1014 s
+(soutia 891 s on six cores, soutia_macro 596 s on two), while make clock and make glitch
+shared the 8 cores. signoff/pending is empty. The figures below are from that run. Its
+values.csv equals that of the run on ad772a8 (1681 s, with more runs sharing the cores)
+but for the model's bandwidth error, which moved by less than 0.01 points once the IBIAS
+nodeset was back in the model's decks. Worst is the worst
 value over the corners that the row names. The corners are typ (tt, 1.2 V, 27 C),
 slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V,
 85 C). The last column says what each row's bench simulated. signoff's status column
@@ -188,8 +191,8 @@ the pin wires' 0.61 fF on IIN and 0.94 fF on VOUT are from the clone of f235268.
 
 The wake takes the clamp off on the 4th and raises READY on the 16th rising CLK edge
 after PD falls at every corner. make clock ran the wake of the flat extraction with a
-plain CLK pulse source and a step bound of a tenth of the edge (doc/clock.md): every run
-with 1 ns edges that ended settled with the same counts, and the runs with 0.5 ns edges
+plain CLK pulse source and a step bound of a tenth of the edge (doc/clock.md): all eight
+runs with 1 ns edges ran and settled with the same counts, and the runs with 0.5 ns edges
 did not end in this round. make ibias swept the bias line from 0 to 10 pF
 (doc/ibias.md). make corners and make glitch ran again on a clean clone of fb69efb
 (doc/corners.md, doc/glitch.md). In make corners every row was met at every corner and
@@ -229,7 +232,7 @@ make check   # builds from source, runs pytest, the logic checks and signoff run
 
 Those that simulate build what they need first (the sequencer's netlists and the drawn
 cells). In this round make layout, lef and check ran in .ci/run on clean clones of
-5817d9b, ad772a8 and 3141748, make integrate in the work tree at a593e03, make clock on a
+5817d9b, ad772a8 and 0338692, make integrate in the work tree at a593e03, make clock on a
 clean clone of 1c8a3a9 (doc/clock.md), make ibias on dd87474 (doc/ibias.md), and make
 corners and make glitch's command on a clean clone of fb69efb. make typ, size, pex, mc,
 model, rtl and datasheet were last run in earlier rounds (Results names those runs

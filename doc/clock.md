@@ -67,17 +67,18 @@ the 8 cores throughout, so the run times are long and vary.
 | slow_cold | 1 ns | 0.5 | ran | 0.0060 | 448.69 | 1948.8 | 25 min |
 | slow_hot | 1 ns | 0 | ran | 0.0067 | 386.14 | 1886.3 | 71 min |
 | slow_hot | 1 ns | 0.5 | ran | 0.0067 | 448.64 | 1948.8 | 71 min |
-| fast_hot | 1 ns | 0 | FAST_HOT_0 |
-| fast_hot | 1 ns | 0.5 | FAST_HOT_5 |
+| fast_hot | 1 ns | 0 | ran | 0.0165 | 385.50 | 1885.6 | 52 min |
+| fast_hot | 1 ns | 0.5 | ran | 0.0165 | 448.00 | 1948.1 | 52 min |
 | typ | 0.5 ns | 0, 0.5 | no figure: stopped by the 30-minute limit, then again after 94 minutes to free the cores for CI | | | | |
 | slow_cold | 0.5 ns | 0, 0.5 | no figure: as typ | | | | |
 | slow_hot, fast_hot | 0.5 ns | 0, 0.5 | not started | | | | |
 
 The runs with 0.5 ns edges have therefore not been shown under the rule. The one run with
 0.5 ns edges that ended, typ at phase 0.5 in attempt 1 with a bound of 0.1 ns, settled to
-0.0105% with the clamp at 447.92 ns and READY at 1948.0 ns. A full `make clock` on a
-quiet machine is still to be run. The slow_hot runs took 71 minutes because they ran at a
-low priority beside the continuous-integration run and the characterisation.
+0.0105% with the clamp at 447.92 ns and READY at 1948.0 ns. The eight runs with 0.5 ns edges under the
+rule are still to be run, on a quiet machine. The slow_hot and fast_hot runs took 71 and
+52 minutes because they ran at a low priority beside the continuous-integration runs and
+the characterisation.
 
 The clamp opens on the 4th and READY rises on the 16th rising CLK edge after PD falls in
 every run that ended.
