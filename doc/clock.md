@@ -56,7 +56,7 @@ sequencer are the same as today). It was started as `make clock CHAR_JOBS=4`, an
 with 0.5 ns edges ran into the 30 minutes that a bench run gets by default. The bench
 macro_clock of char/clock.toml (commit cb8fbda), the same deck with 150 minutes a run, then
 ran the rest with `signoff sim char/clock.toml macro_clock --corner ... --at plain=1 --at
-edge=... --at phase=0,0.5`. Three helpers' simulations and the characterisation runs shared
+edge=... --at phase=0,0.5`. Other design simulations and the characterisation runs shared
 the 8 cores throughout, so the run times are long and vary.
 
 | Corner | Edge | Phase | Outcome | Settling (%) | Clamp opens (ns) | READY (ns) | Run time |
