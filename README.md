@@ -129,7 +129,9 @@ for all six configurations, with every planted fault caught (six), and took 1014
 shared the 8 cores. signoff/pending is empty. The figures below are from that run. Its
 values.csv equals that of the run on ad772a8 (1681 s, with more runs sharing the cores)
 but for the model's bandwidth error, which moved by less than 0.01 points once the IBIAS
-nodeset was back in the model's decks. Worst is the worst
+nodeset was back in the model's decks. .ci/run on a clean clone of 3bc7b70, whose later commits change
+documents only, gave the same values.csv in 933 s with nothing else running (soutia
+816 s, soutia_macro 512 s), a little over the aim of 900 s. Worst is the worst
 value over the corners that the row names. The corners are typ (tt, 1.2 V, 27 C),
 slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V,
 85 C). The last column says what each row's bench simulated. signoff's status column
