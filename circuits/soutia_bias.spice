@@ -10,8 +10,8 @@ xmb IBIAS BP VDD VDD sg13_lv_pmos w=40u l=1u ng=5
 
 * GATE RESISTOR
 * 65 kOhm at 260 Ohm/sq limits the current into IBIAS at wake to VDD/Rg, 22.6 uA at
-* 1.32 V and the low rppd corner, of which the chip's sink sees at most about 17 uA with
-* no line capacitance. It is lower than the 100 kOhm that this alone would allow, because
+* 1.32 V and the low rppd corner, of which the chip's sink saw at most 15.45 uA (fast_hot,
+* no line capacitance) in make ibias. It is lower than the 100 kOhm that this alone would allow, because
 * Rg also sets how fast BP comes down while the line charges.
 xrg gate IBIAS VSS rppd w=0.5u l=124.8u b=0
 
