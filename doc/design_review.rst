@@ -8,7 +8,7 @@ reading the plan for the drawn core (R4-1 to R4-7), from reading the drawn core,
 model and the sequencer as they landed (R5-1 to R5-8), from reading the plan for
 the hard macro and the second range with the offset trim (R6-1 to R6-9), and from
 using the landed hard macro as a chip team would, in its own flow and testbench
-(R7-1 to R7-10). R6-1 to R6-7 and R6-9 belong to the second range and the trim, which
+(R7-1 to R7-11). R6-1 to R6-7 and R6-9 belong to the second range and the trim, which
 are not built yet, so their tests come with those parts. The table keeps each finding
 with its failing case, its severity, what changed and the test or run that covers
 it. Where a case was simulated here, the run is named.
@@ -461,3 +461,9 @@ it. Where a case was simulated here, the run is named.
      - make check gives soutia six cores, soutia_macro two and the drawn cells one each,
        and prints each configuration's run time.
      - .ci/run's printed times.
+   * - R7-11
+     - The VREF figures at wake were the benches' source behind 100 Ohm and 10 pF,
+       not the pin; the datasheet showed 16881f4's circuit.
+     - minor
+     - README and datasheet name the condition and each run.
+     - The datasheet's head.

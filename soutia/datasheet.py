@@ -26,6 +26,8 @@ IBIAS_HEADER = ["Corner", "Line (pF)", "IBIAS error at release (mV)", "Output er
                 "Peak into the sink (uA)", "VDD at wake, low-passed (uA)"]
 IBIAS_LIMITS = (3.0, 1.0, 20.0)        # the rows wake_ibias_settled, settling_after_ready, wake_ibias_current
 FIXTURE_LINE_PF = 2.0
+FIXTURE_REF_OHM = 100.0                # rref and cref of the fixture: VREF's source behind them
+FIXTURE_REF_PF = 10.0
 PLOTS = "build/datasheet/plots.json"
 LIMITS_RUN = "build/datasheet/limits"
 LIMIT_BENCHES = ("overload", "pdcap", "track")
@@ -944,14 +946,19 @@ def render(data):
         "### Current into VREF",
         "",
         paragraph(
-            "VREF is the chip's reference and must supply the macro's own transients. While the clamp holds "
-            "the waking amplifier as a follower of VREF, the current between the macro and VREF peaks at "
-            f"{figure_text(wake_peak)} uA ({wake_corner}) with 2 uA of photocurrent. Entering sleep, the clamp "
-            "returns the charge of VOUT and the ADC's capacitor into VREF, at most "
-            f"{figure_text(sleep_charge)} pC ({sleep_corner}) with 4 uA flowing. The reference buffer must "
-            "take both as short pulses. In sleep VREF also carries the photocurrent."),
+            "VREF is the chip's reference and must supply the macro's own transients. The figures here are "
+            "the current of the benches' 0.45 V source, which reaches VREF through "
+            f"{FIXTURE_REF_OHM:g} Ohm with {FIXTURE_REF_PF:g} pF from VREF to VSS. While the clamp holds the "
+            "waking amplifier as a follower of VREF, that source supplies at most "
+            f"{figure_text(wake_peak)} uA ({wake_corner}) with 2 uA of photocurrent. The pin itself carries "
+            "a spike several times larger, for under 1 ns, as the bias turns on, and the benches do not "
+            "measure the pin's own current. Entering sleep, the clamp returns the charge of VOUT and the "
+            "ADC's capacitor into VREF, at most "
+            f"{figure_text(sleep_charge)} pC ({sleep_corner}) with 4 uA flowing. The reference buffer and "
+            "the decoupling on VREF must take both as short pulses. In sleep VREF also carries the "
+            "photocurrent."),
         "",
-        "| Corner | Peak while clamped at wake, 2 uA (uA) | Charge at sleep entry, 4 uA (pC) | Power-down, dark (uA) |",
+        "| Corner | Peak from the benches' source while clamped at wake, 2 uA (uA) | Charge at sleep entry, 4 uA (pC) | Power-down, dark (uA) |",
         "|---|---|---|---|",
     ]
     for corner in corners:
@@ -1038,7 +1045,8 @@ def macro_lines(data):
         "",
         bullet("PD must be high while VDD comes up, so that the sequencer starts from its reset state."),
         bullet("A testbench of the chip that drives CLK from a plain pulse source must bound the "
-               "simulator's step to a tenth of the CLK edge (see Simulating the macro)."),
+               "simulator's step to a tenth of the CLK edge, a rule shown for 1 ns edges only (see "
+               "Simulating the macro)."),
         bullet("VDD and VSS are TopMetal1 straps across the macro's height, for the vias of the chip's "
                "TopMetal2 grid."),
         bullet("The LEF blocks " + ", ".join(abstract.blocked) + " over the whole outline, with an opening "
@@ -1214,8 +1222,9 @@ def simulation_lines():
             "source must therefore bound the step to a tenth of the CLK edge, for example `tran 5n 4u 0 0.1n` "
             "for 1 ns edges. On the flat extraction a fifth of a 1 ns edge stopped one run at slow_cold, and "
             "a tenth let every run through. The bound makes a run several times longer. doc/clock.md "
-            "records the wake of the flat extraction at every corner, two phases of CLK against PD and "
-            "edges of 1 ns and 0.5 ns."),
+            "records the wake of the flat extraction at every corner and two phases of CLK against PD with "
+            "1 ns edges. No run with 0.5 ns edges has ended under the rule, so it is shown for 1 ns edges "
+            "only."),
         "",
         paragraph(
             "An operating point of the awake macro should start IBIAS near its working level, for example "

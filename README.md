@@ -40,7 +40,7 @@ bench.
   +--------------------------------------------------------------------------------+
 ```
 
-![soutia as drawn, 175.8 um by 75.2 um](doc/soutia_layout.png)
+![soutia as drawn at ecd284a, before the wider OUT-to-IIN gate](doc/soutia_layout.png)
 
 | Block | File | Contents |
 |---|---|---|
@@ -68,7 +68,7 @@ Metal3 tracks. Two TopMetal1 straps, VSS and VDD, run the height of the macro be
 the channel and soutia_afe, and a chip's TopMetal2 grid drops its vias on them. The
 sequencer joins them on its Metal5 straps and soutia_afe on Metal4.
 
-![soutia_core as drawn, 98.9 um by 62.4 um](doc/soutia_core_layout.png)
+![soutia_core as drawn at f235268, before the wider OUT-to-IIN gate](doc/soutia_core_layout.png)
 
 Every signal pin lies on the boundary on a router's track, on a layer that the stock
 flow routes and that enters the macro on its preferred direction, at least two tracks
@@ -138,8 +138,9 @@ slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.3
 says "met on the schematic" for the rows of signoff/soutia.toml, because those benches
 also hold the kit's inverter that drives bias_en and clamp_en, or the sequencer's routed
 netlist, from their schematics. doc/datasheet.md was not made again from this run,
-because make mc's run folder, whose offsets its histogram reads, is not on this machine
-and make mc was not rerun. It still shows the run of 16881f4.
+because make mc's run folder, whose offsets its histogram reads, was not at hand and make
+mc was not rerun. Its head says which of its parts give the macro as it stands, from these
+Results, doc/clock.md and doc/ibias.md, and which keep the run of 16881f4.
 
 | Row | Limit | Worst | Where | Range | Extracted in the run |
 |---|---|---|---|---|---|
@@ -162,7 +163,7 @@ and make mc was not rerun. It still shows the run of 16881f4.
 | nonlinearity at 1.08 V (stretch) | at most 1% | 0.0025% | slow_hot | | soutia_afe |
 | phase margin, 30 samples at 1.08 V (stretch) | at least 50 deg | 62.9 deg | fast_hot | 62.9 to 71.2 | soutia_afe |
 | VREF current in power-down (own row) | at most 1 uA | 0.26 uA | fast_hot | 0.005 to 0.26 | soutia_afe, soutia_pdin; sequencer's routed netlist |
-| peak VREF current while clamped at wake, 2 uA (own row) | at most 10 uA | 3.95 uA | fast_hot | 3.05 to 3.95 | soutia_afe, soutia_pdin; sequencer's routed netlist |
+| peak current of the benches' VREF source while clamped at wake, 2 uA (own row) | at most 10 uA | 3.95 uA | fast_hot | 3.05 to 3.95 | soutia_afe, soutia_pdin; sequencer's routed netlist |
 | peak current into the chip's sink at wake, 2 pF line (own row) | at most 20 uA | 11.7 uA | fast_hot | 10.4 to 11.7 | soutia_afe, soutia_pdin; sequencer's routed netlist |
 | IBIAS at the clamp's release against settled, 2 pF line (own row) | at most 3 mV | 0.056 mV | fast_hot | 0.030 to 0.056 | soutia_afe, soutia_pdin; sequencer's routed netlist |
 | output error from READY to 1 us after it, 2 uA (own row) | at most 1% | 0.00007% | slow_hot | 0 to 0.00007 | soutia_afe, soutia_pdin; sequencer's routed netlist |
@@ -216,7 +217,7 @@ doc/wake_waveforms.md records what the wake's waveforms show beyond the printed 
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 | IIN | inout, analog | photodiode cathode, current into the macro; held at VREF by the loop. While clamped at wake it rises up to 0.30 V (typ) and 0.32 V (slow_cold) above VREF for about 100 ns (doc/wake_waveforms.md). Both the main loop and the clamped follower keep 50 deg of phase margin up to 4.5 pF at every corner (rows stability_cpd_max and follower_stability_cpd_max). At 4.5 pF the wake bench at slow_cold gave 1.56% of output error while READY is high over its PD pulses, above the 1% that the row holds at 2 pF (doc/design_review.rst, R7-2) |
-| VREF | inout, analog | 0.45 V reference. While clamped at wake it carries at most 4.2 uA; at sleep entry OUT and the ADC load return at most 0.86 pC into it (sign-off run of cf6e70b), which arrived as a pulse of 134 uA for 10 ns at typ and 70 uA for 18 ns at slow_cold in the runs of doc/wake_waveforms.md. Asleep it carries the photocurrent |
+| VREF | inout, analog | 0.45 V reference. While clamped at wake, a reference with 10 pF on VREF behind 100 Ohm, as in the benches, supplies at most 4.2 uA over every corner and crossing (make corners on fb69efb, doc/corners.md). The pin itself carries a spike several times larger, for under 1 ns, as the bias turns on; the benches do not measure the pin's own current. At sleep entry OUT and the ADC load return at most 0.86 pC into VREF (sign-off run of cf6e70b), which the benches' source supplied as a pulse of 134 uA for 10 ns at typ and 70 uA for 18 ns at slow_cold in the runs of doc/wake_waveforms.md. Asleep VREF carries the photocurrent |
 | VOUT | inout, analog | VREF plus 100 kOhm times the photocurrent, drives the ADC's 1 pF sampling load |
 | IBIAS | inout, analog | 10 uA drawn out of the macro by an NMOS mirror, stopped in power-down, through a bias line of 2 pF in the benches. Awake the pin sits at BP, 0.80 V at typ, 0.61 V at slow_cold, 0.66 V at slow_hot and 1.00 V at fast_hot. At wake MB charges the line through its 65 kOhm gate resistor until a replica of MB closes a bypass across it, and IBIAS is within 0.04 mV of its final voltage when the clamp opens (row wake_ibias_settled, at most 3 mV). make ibias held that row, the output after READY and the sink's current within 20 uA from 0 to 10 pF on the line (doc/ibias.md) |
 | PD | input | power-down, active high, asynchronous, through a Schmitt input (0.65 to 0.82 V rising, 0.38 to 0.56 V falling over the corners). It must be high while VDD comes up. A pulse that crosses the rising threshold restarts the wake, and READY falls before the output moves |
@@ -356,6 +357,7 @@ readers in soutia/netlist.py. The simulated currents include the bench mirror's 
 - doc/ibias.md: the wake with 0 to 10 pF on the bias line, from make ibias.
 - doc/glitch.md: single PD pulses with READY high, from make glitch.
 - doc/datasheet.md: the datasheet, generated by make datasheet from the sign-off run
-  and make mc's record, with its plots.
+  and make mc's record, with its plots, and edited since where the macro changed (its
+  head says which parts).
 - doc/wake_waveforms.md: supply, reference and output waveforms through the wake and
   sleep entry at typ and slow_cold.
