@@ -13,6 +13,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from soutia.netlist import CircuitError, parse_value
 from soutia.ngspice import FAILURE_PATTERNS
 
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -26,8 +27,7 @@ IBIAS_HEADER = ["Corner", "Line (pF)", "IBIAS error at release (mV)", "Output er
                 "Peak into the sink (uA)", "VDD at wake, low-passed (uA)"]
 IBIAS_LIMITS = (3.0, 1.0, 20.0)        # the rows wake_ibias_settled, settling_after_ready, wake_ibias_current
 FIXTURE_LINE_PF = 2.0
-FIXTURE_REF_OHM = 100.0                # rref and cref of the fixture: VREF's source behind them
-FIXTURE_REF_PF = 10.0
+FIXTURE = "benches/fixture.sp"
 PLOTS = "build/datasheet/plots.json"
 LIMITS_RUN = "build/datasheet/limits"
 LIMIT_BENCHES = ("overload", "pdcap", "track")
@@ -467,6 +467,23 @@ class BiasLine:
     vdd_corner: str
 
 
+def read_reference(path):
+    """The fixture's VREF source: rref from the source to VREF, in Ohm, and cref from VREF to ground, in pF."""
+    text = read_text(path, "bench fixture")
+    found = {}
+    for line in text.splitlines():
+        tokens = line.split()
+        if len(tokens) == 4 and tokens[0].lower() in ("rref", "cref"):
+            found[tokens[0].lower()] = tokens
+    rref, cref = found.get("rref"), found.get("cref")
+    if rref is None or cref is None or rref[2] != "vref" or cref[1:3] != ["vref", "0"]:
+        raise DatasheetError(f"{path}: no rref into vref with cref from vref to 0")
+    try:
+        return parse_value(rref[3]), parse_value(cref[3]) * 1e12
+    except CircuitError as error:
+        raise DatasheetError(f"{path}: {error}") from error
+
+
 def read_ibias_record(path):
     """make ibias's record: the largest line capacitance up to which every run met the three IBIAS rows.
 
@@ -740,6 +757,7 @@ class Data:
     generated_by: str
     cpd_max_pf: float
     bias_line: BiasLine
+    reference: tuple
 
 
 def modified(path):
@@ -823,7 +841,7 @@ def gather(run, config_path, record_path, plots_path, limits_run, limits_command
         layout_um=layout_size_um(Path(root) / LAYOUT),
         abstract=read_lef(Path(root) / MACRO_LEF), macro_um=layout_size_um(Path(root) / MACRO_LAYOUT), ibias=ibias,
         macro_cells=macro_cells, generated_by=generated_by, cpd_max_pf=photodiode_max_pf(config),
-        bias_line=read_ibias_record(Path(root) / IBIAS_RECORD))
+        bias_line=read_ibias_record(Path(root) / IBIAS_RECORD), reference=read_reference(Path(root) / FIXTURE))
 
 
 def check_ports(path=REPOSITORY / MACRO):
@@ -941,6 +959,7 @@ def render(data):
 
     wake_corner, wake_peak = worst(data.vref["wake_peak_ua"], True)
     sleep_corner, sleep_charge = worst(data.vref["sleep_charge_pc"], True)
+    ref_ohm, ref_pf = data.reference
     lines += [
         "",
         "### Current into VREF",
@@ -948,11 +967,12 @@ def render(data):
         paragraph(
             "VREF is the chip's reference and must supply the macro's own transients. The figures here are "
             "the current of the benches' 0.45 V source, which reaches VREF through "
-            f"{FIXTURE_REF_OHM:g} Ohm with {FIXTURE_REF_PF:g} pF from VREF to VSS. While the clamp holds the "
+            f"{ref_ohm:g} Ohm with {ref_pf:g} pF from VREF to VSS. While the clamp holds the "
             "waking amplifier as a follower of VREF, that source supplies at most "
-            f"{figure_text(wake_peak)} uA ({wake_corner}) with 2 uA of photocurrent. The pin itself carries "
-            "a spike several times larger, for under 1 ns, as the bias turns on, and the benches do not "
-            "measure the pin's own current. Entering sleep, the clamp returns the charge of VOUT and the "
+            f"{figure_text(wake_peak)} uA ({wake_corner}) with 2 uA of photocurrent. That RC low-passes the "
+            f"pin's current with a time constant of {ref_ohm * ref_pf / 1e3:g} ns, so the pin's own peak is at "
+            "least the source's and larger for shorter pulses. The benches do not measure it, and a "
+            "reference without that decoupling must supply it. Entering sleep, the clamp returns the charge of VOUT and the "
             "ADC's capacitor into VREF, at most "
             f"{figure_text(sleep_charge)} pC ({sleep_corner}) with 4 uA flowing. The reference buffer and "
             "the decoupling on VREF must take both as short pulses. In sleep VREF also carries the "

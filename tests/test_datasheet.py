@@ -420,3 +420,20 @@ def test_garbled_bias_line_record_fails(tmp_path, old, new):
     path = copy_case(tmp_path, "ibias.md", text.replace(old, new))
     with pytest.raises(DatasheetError):
         datasheet.read_ibias_record(path)
+
+
+def test_reference_read_from_the_fixture():
+    assert datasheet.read_reference(datasheet.REPOSITORY / datasheet.FIXTURE) == pytest.approx((100, 10))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("cref vref 0 10p\n", ""),
+    ("rref vref_s vref 100", "rref vref_s vref_x 100"),
+    ("cref vref 0 10p", "cref vref 0 ten"),
+])
+def test_fixture_without_the_reference_rc_fails(tmp_path, old, new):
+    text = (datasheet.REPOSITORY / datasheet.FIXTURE).read_text()
+    assert old in text
+    path = copy_case(tmp_path, "fixture.sp", text.replace(old, new))
+    with pytest.raises(DatasheetError):
+        datasheet.read_reference(path)

@@ -217,7 +217,7 @@ doc/wake_waveforms.md records what the wake's waveforms show beyond the printed 
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 | IIN | inout, analog | photodiode cathode, current into the macro; held at VREF by the loop. While clamped at wake it rises up to 0.30 V (typ) and 0.32 V (slow_cold) above VREF for about 100 ns (doc/wake_waveforms.md). Both the main loop and the clamped follower keep 50 deg of phase margin up to 4.5 pF at every corner (rows stability_cpd_max and follower_stability_cpd_max). At 4.5 pF the wake bench at slow_cold gave 1.56% of output error while READY is high over its PD pulses, above the 1% that the row holds at 2 pF (doc/design_review.rst, R7-2) |
-| VREF | inout, analog | 0.45 V reference. While clamped at wake, a reference with 10 pF on VREF behind 100 Ohm, as in the benches, supplies at most 4.2 uA over every corner and crossing (make corners on fb69efb, doc/corners.md). The pin itself carries a spike several times larger, for under 1 ns, as the bias turns on; the benches do not measure the pin's own current. At sleep entry OUT and the ADC load return at most 0.86 pC into VREF (sign-off run of cf6e70b), which the benches' source supplied as a pulse of 134 uA for 10 ns at typ and 70 uA for 18 ns at slow_cold in the runs of doc/wake_waveforms.md. Asleep VREF carries the photocurrent |
+| VREF | inout, analog | 0.45 V reference. While clamped at wake, a reference with 10 pF on VREF behind 100 Ohm, as in the benches, supplies at most 4.2 uA over every corner and crossing (make corners on fb69efb, doc/corners.md). That RC low-passes the pin's current with a time constant of 1 ns, so the pin's own peak is at least the source's and larger for shorter pulses; the benches do not measure it, and a reference without that decoupling must supply it. At sleep entry OUT and the ADC load return at most 0.86 pC into VREF (sign-off run of cf6e70b), which the benches' source supplied as a pulse of 134 uA for 10 ns at typ and 70 uA for 18 ns at slow_cold in the runs of doc/wake_waveforms.md. Asleep VREF carries the photocurrent |
 | VOUT | inout, analog | VREF plus 100 kOhm times the photocurrent, drives the ADC's 1 pF sampling load |
 | IBIAS | inout, analog | 10 uA drawn out of the macro by an NMOS mirror, stopped in power-down, through a bias line of 2 pF in the benches. Awake the pin sits at BP, 0.80 V at typ, 0.61 V at slow_cold, 0.66 V at slow_hot and 1.00 V at fast_hot. At wake MB charges the line through its 65 kOhm gate resistor until a replica of MB closes a bypass across it, and IBIAS is within 0.04 mV of its final voltage when the clamp opens (row wake_ibias_settled, at most 3 mV). make ibias held that row, the output after READY and the sink's current within 20 uA from 0 to 10 pF on the line (doc/ibias.md) |
 | PD | input | power-down, active high, asynchronous, through a Schmitt input (0.65 to 0.82 V rising, 0.38 to 0.56 V falling over the corners). It must be high while VDD comes up. A pulse that crosses the rising threshold restarts the wake, and READY falls before the output moves |

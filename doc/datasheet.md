@@ -153,8 +153,9 @@ VREF is the chip's reference and must supply the macro's own transients. The fig
 are the current of the benches' 0.45 V source, which reaches VREF through 100 Ohm with
 10 pF from VREF to VSS. While the clamp holds the waking amplifier as a follower of VREF,
 that source supplied at most 3.95 uA (fast_hot) with 2 uA of photocurrent in the CI run of
-0338692. The pin itself carries a spike several times larger, for under 1 ns, as the bias
-turns on, and the benches do not measure the pin's own current. Entering sleep, the clamp
+0338692. That RC low-passes the pin's current with a time constant of 1 ns, so the pin's
+own peak is at least the source's and larger for shorter pulses. The benches do not measure
+it, and a reference without that decoupling must supply it. Entering sleep, the clamp
 returns the charge of VOUT and the ADC's capacitor into VREF, at most 0.85 pC (slow_hot)
 with 4 uA flowing in the same run. The reference buffer and the decoupling on VREF must
 take both as short pulses. In sleep VREF also carries the photocurrent. The table is from
